@@ -1,0 +1,465 @@
+"""Figures of the indrx130 testbenches, read from ngspice wrdata output."""
+
+import argparse
+import math
+import os
+import pathlib
+import sys
+
+import numpy as np
+
+from indrx130 import prbs
+
+
+class MeasureError(Exception):
+    """A waveform that is missing, short or garbled: no figure may be printed."""
+
+
+# wrdata files
+
+def read_wrdata(path, columns, stop_s=None, time_axis=True, rows=2):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames, by vector name.
+
+    A transient's file must have rising time and, given stop_s, reach it."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    lines = path.read_text().splitlines()
+    if len(lines) < rows + 1:
+        raise MeasureError(f"{path}: fewer than {rows} data rows")
+    names = lines[0].split()
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if len(fields) != len(names):
+            raise MeasureError(f"{path}:{number}: {len(fields)} fields, header has {len(names)}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError as error:
+            raise MeasureError(f"{path}:{number}: {error}") from None
+    table = np.array(rows)
+    if not np.all(np.isfinite(table)):
+        raise MeasureError(f"{path}: a value is not finite")
+    missing = [name for name in columns if name not in names]
+    if missing:
+        raise MeasureError(f"{path}: no column {', '.join(missing)}")
+    scale = table[:, 0]
+    if time_axis and np.any(np.diff(scale) < 0):
+        raise MeasureError(f"{path}: time does not rise")
+    if stop_s is not None and scale[-1] < stop_s * (1 - 1e-6):
+        raise MeasureError(f"{path}: ends at {scale[-1]:.4g} s, before {stop_s:.4g} s")
+    data = {name: table[:, names.index(name)] for name in columns}
+    data["scale"] = scale
+    return data
+
+
+# edges
+
+def crossings(t, v, level):
+    """Times and directions (+1 rising, -1 falling) where v crosses level, linearly interpolated."""
+    above = v > level
+    index = np.nonzero(above[1:] != above[:-1])[0]
+    times = []
+    directions = []
+    for i in index:
+        fraction = (level - v[i]) / (v[i + 1] - v[i])
+        times.append(t[i] + fraction * (t[i + 1] - t[i]))
+        directions.append(1 if above[i + 1] else -1)
+    return np.array(times), np.array(directions, dtype=int)
+
+
+def sample(t, v, when):
+    return np.interp(when, t, v)
+
+
+class Link:
+    """Input bits and edges of one macro, and its output edges paired with them by bit index."""
+
+    def __init__(self, t, differential, out, threshold, bit_s, start_s, count, min_swing=0.02):
+        self.bit_s = bit_s
+        self.start_s = start_s
+        centres = start_s + (np.arange(count) + 0.5) * bit_s
+        if centres[-1] > t[-1]:
+            raise MeasureError("the waveform ends before the last bit")
+        levels = sample(t, differential, centres)
+        if np.any(np.abs(levels) < min_swing):
+            bad = int(np.argmax(np.abs(levels) < min_swing))
+            raise MeasureError(f"input not driven at bit {bad} ({levels[bad] * 1e3:.1f} mV)")
+        self.bits = (levels > 0).astype(int)
+
+        times, directions = crossings(t, differential, 0.0)
+        index = np.rint((times - start_s) / bit_s).astype(int)
+        kept = index < count
+        times, directions, index = times[kept], directions[kept], index[kept]
+        expected = np.nonzero(np.diff(self.bits))[0] + 1
+        if len(index) != len(expected) or np.any(index != expected):
+            raise MeasureError("input edges do not follow the input bits")
+        if np.any(directions != np.where(self.bits[index] == 1, 1, -1)):
+            raise MeasureError("an input edge runs the wrong way")
+        self.in_times = times
+        self.in_directions = directions
+        self.in_bits = index
+        self.in_offset = float(np.mean(times - (start_s + index * bit_s))) if len(times) else 0.0
+
+        self.t = t
+        self.out = out
+        self.threshold = threshold
+        self.out_times, self.out_directions = crossings(t, out, threshold)
+
+    def latency_forward(self, first_bit=0, last_bit=None, pairs=12):
+        """Median delay of the first edges after first_bit, paired in order."""
+        last_bit = len(self.bits) if last_bit is None else last_bit
+        inputs = [i for i, k in enumerate(self.in_bits) if first_bit <= k < last_bit]
+        if not inputs:
+            raise MeasureError("no input edge to take the latency from")
+        begin = self.in_times[inputs[0]]
+        outputs = [j for j, tout in enumerate(self.out_times) if tout > begin]
+        delays = []
+        for i, j in zip(inputs[:pairs], outputs[:pairs]):
+            if self.in_directions[i] != self.out_directions[j]:
+                break
+            delays.append(self.out_times[j] - self.in_times[i])
+        return float(np.median(delays)) if delays else None
+
+    def latency_backward(self, pairs=24):
+        """Median delay of the last edges, paired in order from the end."""
+        delays = []
+        for i, j in zip(range(len(self.in_times) - 1, -1, -1),
+                        range(len(self.out_times) - 1, -1, -1)):
+            if len(delays) == pairs or self.in_directions[i] != self.out_directions[j]:
+                break
+            delays.append(self.out_times[j] - self.in_times[i])
+        return float(np.median(delays)) if delays else None
+
+    def pair(self, latency):
+        """Output edges by bit index: {bit: (delay, direction)}, and the output edges with no input edge."""
+        index = np.rint((self.out_times - latency - self.in_offset - self.start_s) / self.bit_s)
+        inputs = {int(k): i for i, k in enumerate(self.in_bits)}
+        paired = {}
+        unpaired = []
+        for j, k in enumerate(index.astype(int)):
+            i = inputs.get(k)
+            if i is None or k in paired or self.in_directions[i] != self.out_directions[j]:
+                unpaired.append(k)
+                continue
+            paired[k] = (self.out_times[j] - self.in_times[i], int(self.in_directions[i]))
+        return paired, unpaired
+
+    def received(self, latency, first_bit, last_bit):
+        """Right or wrong for each bit, sampled at its centre after the latency."""
+        k = np.arange(first_bit, last_bit)
+        when = self.start_s + k * self.bit_s + self.in_offset + latency + self.bit_s / 2
+        if when[-1] > self.t[-1]:
+            raise MeasureError("the waveform ends before the last output bit")
+        got = (sample(self.t, self.out, when) > self.threshold).astype(int)
+        return got == self.bits[first_bit:last_bit]
+
+    def errors(self, latency, first_bit, last_bit):
+        """Bits sampled wrong, plus output edges missing or extra, over the bits first_bit..last_bit-1."""
+        right = self.received(latency, first_bit, last_bit)
+        paired, unpaired = self.pair(latency)
+        wanted = [k for k in self.in_bits if first_bit <= k < last_bit]
+        missing = sum(1 for k in wanted if k not in paired)
+        extra = sum(1 for k in unpaired if first_bit <= k < last_bit)
+        return int(np.count_nonzero(~right)) + missing + extra
+
+    def delays(self, latency, first_bit, last_bit):
+        """(rise, fall) delays of the edges of bits first_bit..last_bit-1, or None if one is unpaired."""
+        paired, _ = self.pair(latency)
+        rise, fall = [], []
+        for k in self.in_bits:
+            if not first_bit <= k < last_bit:
+                continue
+            if k not in paired:
+                return None
+            delay, direction = paired[k]
+            (rise if direction > 0 else fall).append(delay)
+        return np.array(rise), np.array(fall)
+
+
+def timing(per_macro, bit_s):
+    """tpd_max, spread, pulse-width distortion and eye width over macros {tag: (rise, fall)}."""
+    if any(len(rise) == 0 or len(fall) == 0 for rise, fall in per_macro.values()):
+        raise MeasureError("a macro has no rising or no falling edge")
+    rise_means = [float(np.mean(rise)) for rise, _ in per_macro.values()]
+    fall_means = [float(np.mean(fall)) for _, fall in per_macro.values()]
+    everything = [np.concatenate([rise, fall]) for rise, fall in per_macro.values()]
+    return {
+        "tpd_max_ns": max(float(np.max(both)) for both in everything) * 1e9,
+        "spread_ps": max(max(rise_means) - min(rise_means), max(fall_means) - min(fall_means)) * 1e12,
+        "pwd_max_ps": max(abs(r - f) for r, f in zip(rise_means, fall_means)) * 1e12,
+        "eye_width_ps": min(bit_s - float(np.ptp(both)) for both in everything) * 1e12,
+    }
+
+
+def mean_current(t, current, start_s, stop_s):
+    """Mean of a current over a window, trapezoidal on the solver's points."""
+    inside = (t > start_s) & (t < stop_s)
+    times = np.concatenate([[start_s], t[inside], [stop_s]])
+    values = np.interp(times, t, current)
+    return float(np.sum((values[1:] + values[:-1]) * np.diff(times)) / 2 / (stop_s - start_s))
+
+
+# benches
+
+def threshold_18():
+    value = os.environ.get("SIGNOFF_VDD18")
+    if value is None:
+        raise MeasureError("SIGNOFF_VDD18 is not set")
+    return float(value) / 2
+
+
+def link_of(data, tag, bit_s, start_s, count, threshold):
+    suffix = f"_{tag}" if tag else ""
+    differential = data[f"v(inp{suffix})"] - data[f"v(inn{suffix})"]
+    return Link(data["scale"], differential, data[f"v(out{suffix})"], threshold, bit_s, start_s, count)
+
+
+def receive(path, tags, bit_s, start_s, settle, count, threshold, currents=True):
+    """prbs, prbs500 and edges: errors and timing of the macros at their common modes."""
+    columns = []
+    for tag in tags:
+        columns += [f"v(inp_{tag})", f"v(inn_{tag})", f"v(out_{tag})"]
+        if currents:
+            columns += [f"i(vvdd3_{tag})", f"i(vvdd18_{tag})"]
+    stop_s = start_s + (settle + count + 0.5) * bit_s
+    data = read_wrdata(path, columns, stop_s)
+    first, last = settle, settle + count
+    figures = {"errors": 0}
+    per_macro = {}
+    for tag in tags:
+        if currents:
+            total = -(data[f"i(vvdd3_{tag})"] + data[f"i(vvdd18_{tag})"])
+            window = (start_s + first * bit_s, start_s + last * bit_s)
+            figures[f"idd_{tag}_ma"] = mean_current(data["scale"], total, *window) * 1e3
+        link = link_of(data, tag, bit_s, start_s, last, threshold)
+        latency = link.latency_forward()
+        if latency is None:
+            figures["errors"] += count
+            continue
+        figures["errors"] += link.errors(latency, first, last)
+        edges = link.delays(latency, first, last)
+        if edges is not None:
+            per_macro[tag] = edges
+            rise, fall = edges
+            figures[f"tplh_{tag}_ps"] = float(np.mean(rise)) * 1e12
+            figures[f"tphl_{tag}_ps"] = float(np.mean(fall)) * 1e12
+    if len(per_macro) == len(tags):
+        figures.update(timing(per_macro, bit_s))
+    if currents:
+        figures["idd_max_ma"] = max(figures[f"idd_{tag}_ma"] for tag in tags)
+    return figures
+
+
+def offset(up_path, down_path, tags, threshold):
+    """Input offset: the differential input at out's mid-level crossing, mean of both sweep directions."""
+    columns = []
+    for tag in tags:
+        columns += [f"v(inp_{tag})", f"v(inn_{tag})", f"v(out_{tag})"]
+    sweeps = [read_wrdata(up_path, columns, time_axis=False),
+              read_wrdata(down_path, columns, time_axis=False)]
+    figures = {}
+    for tag in tags:
+        found = []
+        for data, direction in zip(sweeps, (1, -1)):
+            differential = data[f"v(inp_{tag})"] - data[f"v(inn_{tag})"]
+            out = data[f"v(out_{tag})"]
+            order = np.arange(len(out)) if direction > 0 else np.arange(len(out))[::-1]
+            if np.any(np.diff(differential[order]) <= 0):
+                raise MeasureError(f"{tag}: the sweep does not run {'up' if direction > 0 else 'down'}")
+            times, ways = crossings(np.arange(len(out), dtype=float), out, threshold)
+            hits = [x for x, way in zip(times, ways) if way == direction]
+            if not hits:
+                raise MeasureError(f"{tag}: out never crosses mid-level in the sweep")
+            found.append(float(np.interp(hits[0], np.arange(len(out)), differential)))
+        figures[f"offset_{tag}_mv"] = (found[0] + found[1]) / 2 * 1e3
+        figures[f"hysteresis_{tag}_mv"] = (found[0] - found[1]) * 1e3
+    return figures
+
+
+def wake(path, bit_s, start_s, count, threshold, run=127):
+    """Wake time from pd's fall, power-down current and the iref pin in power-down."""
+    columns = ["v(inp)", "v(inn)", "v(out)", "v(pd)", "v(iref)", "i(vvdd3)", "i(vvdd18)"]
+    data = read_wrdata(path, columns, start_s + (count + 0.5) * bit_s)
+    t = data["scale"]
+    falls = [x for x, way in zip(*crossings(t, data["v(pd)"], threshold)) if way < 0]
+    if not falls:
+        raise MeasureError("pd never falls")
+    release = falls[0]
+    link = link_of(data, "", bit_s, start_s, count, threshold)
+    latency = link.latency_backward()
+    if latency is None:
+        raise MeasureError("out has no edge that follows the input")
+    right = link.received(latency, 0, count)
+    paired, _ = link.pair(latency)
+    awake = None
+    for k in range(count - run + 1):
+        if k in paired and paired[k][0] > 0 and np.all(right[k:k + run]):
+            awake = k
+            break
+    if awake is None:
+        raise MeasureError(f"no {run} bits in a row received after an output edge")
+    down = (0.2 * release, 0.9 * release)
+    supply = -(data["i(vvdd3)"] + data["i(vvdd18)"])
+    iref_inside = (t > down[0]) & (t < down[1])
+    return {
+        "wake_ns": (start_s + awake * bit_s + link.in_offset - release) * 1e9,
+        "pd_current_ua": mean_current(t, supply, *down) * 1e6,
+        "iref_pd_v": float(np.mean(data["v(iref)"][iref_inside])),
+    }
+
+
+def cmstep(path, bit_s, start_s, count, threshold, ramps, guard_s=10e-9, tolerance_s=100e-12):
+    """Errors in the bits that start guard_s or more after a ramp, and the delay's settling time."""
+    data = read_wrdata(path, ["v(inp)", "v(inn)", "v(out)"], start_s + count * bit_s)
+    link = link_of(data, "", bit_s, start_s, count, threshold)
+    first_ramp = int((ramps[0][0] - start_s) // bit_s)
+    latency = link.latency_forward(0, first_ramp)
+    if latency is None:
+        raise MeasureError("out does not follow the input before the first ramp")
+    paired, _ = link.pair(latency)
+    ends = [stop for _, stop in ramps]
+    starts = [start for start, _ in ramps[1:]] + [start_s + count * bit_s]
+    errors = 0
+    settle = 0.0
+    for end, following in zip(ends, starts):
+        first = int(math.ceil((end + guard_s - start_s) / bit_s - 1e-9))
+        last = int((following - start_s) // bit_s)
+        if last <= first:
+            raise MeasureError("a plateau is shorter than the guard time")
+        errors += link.errors(latency, first, last)
+        plateau = [k for k in link.in_bits if end <= start_s + k * bit_s < following]
+        final = [paired[k][0] for k in plateau[-5:] if k in paired]
+        if len(final) < 5:
+            settle = max(settle, following - end)
+            continue
+        target = float(np.median(final))
+        late = [k for k in plateau if k not in paired or abs(paired[k][0] - target) > tolerance_s]
+        if late:
+            settle = max(settle, start_s + (late[-1] + 1) * bit_s - end)
+    return {"errors": errors, "settle_ns": settle * 1e9}
+
+
+def held_level(t, v, hold_s):
+    """Largest level that v stays at or above for hold_s or longer, exact for piecewise-linear v."""
+    if t[-1] - t[0] < hold_s:
+        raise MeasureError("the waveform is shorter than the hold time")
+    low, high = float(np.min(v)), float(np.max(v))
+    for _ in range(40):
+        level = (low + high) / 2
+        if longest_above(t, v, level) >= hold_s:
+            low = level
+        else:
+            high = level
+    return low
+
+
+def longest_above(t, v, level):
+    """Longest interval over which v >= level."""
+    above = v >= level
+    if not np.any(above):
+        return 0.0
+    i = np.nonzero(above[1:] != above[:-1])[0]
+    at = t[i] + (level - v[i]) / (v[i + 1] - v[i]) * (t[i + 1] - t[i])
+    starts = at[above[i + 1]]
+    ends = at[~above[i + 1]]
+    if above[0]:
+        starts = np.concatenate([[t[0]], starts])
+    if above[-1]:
+        ends = np.concatenate([ends, [t[-1]]])
+    return float(np.max(ends - starts))
+
+
+def stress(path, groups, hold_s=100e-12):
+    """core_vmax (held hold_s or longer) and core_vpeak over every pair of nodes within a group.
+
+    A group holds the nodes of one macro's core devices; node 0 is ground."""
+    columns = sorted({f"v({node})" for group in groups for node in group if node != "0"})
+    data = read_wrdata(path, columns)
+    t = data["scale"]
+    data["v(0)"] = np.zeros_like(t)
+    held, peak, worst = 0.0, 0.0, ""
+    for group in groups:
+        names = [f"v({node})" for node in group]
+        for i, first in enumerate(names):
+            for second in names[i + 1:]:
+                across = np.abs(data[first] - data[second])
+                level = held_level(t, across, hold_s)
+                peak = max(peak, float(np.max(across)))
+                if level > held:
+                    held = level
+                    worst = f"{first} to {second}, peak at {t[int(np.argmax(across))] * 1e9:.3f} ns"
+    print(f"core_vmax across {worst}", file=sys.stderr)
+    return {"core_vmax": held, "core_vpeak": peak}
+
+
+def jitter(tran_path, noise_path, start_s):
+    """Random jitter: rms noise of s1p - s1n at the balance point over the slope of its crossing."""
+    noise = read_wrdata(noise_path, ["onoise_total"], time_axis=False, rows=1)["onoise_total"][0]
+    if not noise > 0:
+        raise MeasureError(f"integrated noise is {noise}, not a positive number")
+    data = read_wrdata(tran_path, ["v(xrx.s1p)", "v(xrx.s1n)"])
+    t = data["scale"]
+    differential = data["v(xrx.s1p)"] - data["v(xrx.s1n)"]
+    times, _ = crossings(t, differential, 0.0)
+    times = times[times > start_s]
+    if len(times) == 0:
+        raise MeasureError("s1p - s1n does not cross zero after the edge")
+    i = int(np.searchsorted(t, times[0])) - 1
+    slope = (differential[i + 1] - differential[i]) / (t[i + 1] - t[i])
+    return {"s1_noise_uv": noise * 1e6, "s1_slope_v_per_ns": abs(slope) * 1e-9,
+            "rj_ps": noise / abs(slope) * 1e12}
+
+
+NOISE_EDGE_S = 1e-9
+
+# command line
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("bench", choices=["prbs", "prbs500", "edges", "cmsweep", "offset", "wake", "cmstep",
+                                          "stress", "noise"])
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
+    parser.add_argument("--nodes", default="", help="stress: node names, comma-separated, groups split by ;")
+    args = parser.parse_args(argv)
+    folder = pathlib.Path(args.dir)
+    tags = list(prbs.COMMON_MODES)
+    try:
+        threshold = threshold_18()
+        if args.bench in ("prbs", "prbs500"):
+            bit_s = 1 / (300e6 if args.bench == "prbs" else 500e6)
+            figures = receive(folder / f"{args.bench}.txt", tags, bit_s, prbs.PRBS_START_S,
+                              prbs.PRBS_SETTLE_BITS, 127, threshold)
+        elif args.bench == "edges":
+            figures = receive(folder / "edges.txt", tags, 1 / 300e6, prbs.PRBS_START_S, 4,
+                              len(prbs.EDGES_PATTERN), threshold, currents=False)
+            figures.pop("errors")
+        elif args.bench == "cmsweep":
+            figures = receive(folder / "cmsweep.txt", list(prbs.CMSWEEP), 1 / 300e6, prbs.PRBS_START_S,
+                              prbs.CMSWEEP_SETTLE_BITS, prbs.CMSWEEP_BITS, threshold, currents=False)
+        elif args.bench == "offset":
+            figures = offset(folder / "offset_up.txt", folder / "offset_down.txt", tags, threshold)
+        elif args.bench == "wake":
+            count = int(round(prbs.WAKE_TOGGLE_S * 300e6)) + 127 + 2
+            figures = wake(folder / "wake.txt", 1 / 300e6, prbs.WAKE_RELEASE_S, count, threshold)
+        elif args.bench == "cmstep":
+            ramps = [(start, stop) for start, stop, _, _ in prbs.CMSTEP_RAMPS]
+            figures = cmstep(folder / "cmstep.txt", 1 / 300e6, 0.0,
+                             int(prbs.CMSTEP_STOP_S * 300e6), threshold, ramps)
+        elif args.bench == "noise":
+            figures = jitter(folder / "noise_tran.txt", folder / "noise_total.txt", NOISE_EDGE_S)
+        else:
+            groups = [[node for node in group.split(",") if node] for group in args.nodes.split(";")]
+            if not groups or any(len(group) < 2 for group in groups):
+                raise MeasureError("stress needs groups of two or more nodes")
+            figures = stress(folder / "stress.txt", groups)
+    except MeasureError as error:
+        print(f"measure {args.bench}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

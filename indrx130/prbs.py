@@ -1,0 +1,185 @@
+"""PRBS7 patterns and the piecewise-linear leg sources of the testbenches."""
+
+import argparse
+import pathlib
+import sys
+
+EDGE_S = 150e-12
+SWING_V = 0.1
+
+
+def prbs7(count=127, seed=0x7F):
+    """PRBS7 from x^7 + x^6 + 1, the oldest bit shifted out first."""
+    state = seed & 0x7F
+    if state == 0:
+        raise ValueError("a PRBS7 register seeded with zero never leaves zero")
+    bits = []
+    for _ in range(count):
+        new = ((state >> 6) ^ (state >> 5)) & 1
+        bits.append((state >> 6) & 1)
+        state = ((state << 1) | new) & 0x7F
+    return bits
+
+
+def data_wave(bits, bit_s, start_s, edge_s=EDGE_S):
+    """Breakpoints of a +-1 data wave: bit k starts at start_s + k * bit_s, with linear edges."""
+    level = 1.0 if bits[0] else -1.0
+    points = [(0.0, level)]
+    for k in range(1, len(bits)):
+        if bits[k] == bits[k - 1]:
+            continue
+        edge_start = start_s + k * bit_s
+        points.append((edge_start, level))
+        level = -level
+        points.append((edge_start + edge_s, level))
+    return points
+
+
+def value_at(points, t):
+    """Linear interpolation on breakpoints, held flat past both ends."""
+    if t <= points[0][0]:
+        return points[0][1]
+    for (t0, v0), (t1, v1) in zip(points, points[1:]):
+        if t <= t1:
+            return v0 if t1 == t0 else v0 + (v1 - v0) * (t - t0) / (t1 - t0)
+    return points[-1][1]
+
+
+def add_waves(first, second, scale_second=1.0):
+    """Sum of two piecewise-linear waves, exact on the union of their breakpoints."""
+    times = sorted({t for t, _ in first} | {t for t, _ in second})
+    return [(t, value_at(first, t) + scale_second * value_at(second, t)) for t in times]
+
+
+def legs(data, common_mode, swing_v=SWING_V):
+    """Open-circuit leg voltages of the source: common mode plus or minus swing_v times the data wave."""
+    if isinstance(common_mode, (int, float)):
+        common_mode = [(0.0, float(common_mode))]
+    positive = add_waves(common_mode, data, swing_v)
+    negative = add_waves(common_mode, data, -swing_v)
+    return positive, negative
+
+
+def pwl_line(name, node, points):
+    """One ngspice PWL source to ground, eight breakpoints a line."""
+    pairs = [f"{t * 1e9:.4f}n {v:.5f}" for t, v in points]
+    lines = [f"{name} {node} 0 pwl("]
+    for i in range(0, len(pairs), 8):
+        lines.append("+ " + " ".join(pairs[i:i + 8]))
+    lines.append("+ )")
+    return "\n".join(lines)
+
+
+# Stimuli of the benches: bit time, first bit, settling bits, and the legs' common modes.
+PRBS_SETTLE_BITS = 16
+PRBS_START_S = 2e-9
+COMMON_MODES = {"cm005": 0.05, "cm120": 1.2, "cm235": 2.35}
+EDGES_PATTERN = [1, 0, 1, 0, 0, 1, 0, 0, 0, 1, 1, 0, 1, 1, 1, 0]
+WAKE_RELEASE_S = 20e-9
+WAKE_TOGGLE_S = 120e-9
+CMSTEP_RAMPS = [(20e-9, 25e-9, 0.05, 2.35), (60e-9, 65e-9, 2.35, 0.05)]
+CMSTEP_STOP_S = 100e-9
+CMSTEP_FIRST_BIT = 80
+
+
+CMSWEEP = {f"cm{round(v * 100):03d}": v for v in
+           [0.05, 0.3, 0.6] + [round(0.9 + 0.1 * k, 2) for k in range(11)] + [2.1, 2.35]}
+CMSWEEP_SETTLE_BITS = 8
+CMSWEEP_BITS = 24
+
+
+def prbs_bits(settle=PRBS_SETTLE_BITS):
+    """Settling bits (the end of the sequence, so the pattern runs on unbroken), then the 127 bits."""
+    sequence = prbs7()
+    return sequence[-settle:] + sequence
+
+
+def cmsweep_macro(bits, tag):
+    """Source, macro, load and saved vectors of one static common mode of the cmsweep bench."""
+    data = data_wave(bits, 1 / 300e6, PRBS_START_S)
+    positive, negative = legs(data, CMSWEEP[tag])
+    return "\n".join([
+        f"* common mode {CMSWEEP[tag]} V",
+        pwl_line(f"Vsrcp_{tag}", f"srcp_{tag}", positive),
+        pwl_line(f"Vsrcn_{tag}", f"srcn_{tag}", negative),
+        f"Rsp_{tag} srcp_{tag} inp_{tag} 50",
+        f"Rsn_{tag} srcn_{tag} inn_{tag} 50",
+        f"Rterm_{tag} inp_{tag} inn_{tag} 100",
+        f"Vvdd3_{tag} vdd3_{tag} 0 {{vdd}}",
+        f"Iref_{tag} vdd3_{tag} iref_{tag} 20u",
+        f"Xrx_{tag} inp_{tag} inn_{tag} out_{tag} pd iref_{tag} vdd3_{tag} vdd18 0 indrx130",
+        f"Xflop_{tag} 0 out_{tag} 0 0 vload vload q_{tag} sky130_fd_sc_hd__dfxtp_1",
+        f"Cwire_{tag} out_{tag} 0 4f",
+        f".save v(inp_{tag}) v(inn_{tag}) v(out_{tag})",
+    ])
+
+
+def cmstep_wave():
+    points = [(0.0, CMSTEP_RAMPS[0][2])]
+    for start, stop, low, high in CMSTEP_RAMPS:
+        points += [(start, low), (stop, high)]
+    return points
+
+
+def stimuli():
+    """Every generated include file, by name."""
+    files = {}
+
+    def macro_legs(bits, bit_s, start_s, tags):
+        data = data_wave(bits, bit_s, start_s)
+        out = []
+        for tag in tags:
+            positive, negative = legs(data, COMMON_MODES[tag])
+            out.append(pwl_line(f"Vsrcp_{tag}", f"srcp_{tag}", positive))
+            out.append(pwl_line(f"Vsrcn_{tag}", f"srcn_{tag}", negative))
+        return "\n".join(out)
+
+    files["prbs300.inc"] = macro_legs(prbs_bits(), 1 / 300e6, PRBS_START_S, COMMON_MODES)
+    files["prbs500.inc"] = macro_legs(prbs_bits(), 1 / 500e6, PRBS_START_S, COMMON_MODES)
+    files["edges300.inc"] = macro_legs([0, 1, 0, 1] + EDGES_PATTERN + [0, 1], 1 / 300e6,
+                                       PRBS_START_S, COMMON_MODES)
+
+    bits = prbs_bits(CMSWEEP_SETTLE_BITS)[:CMSWEEP_SETTLE_BITS + CMSWEEP_BITS]
+    files["cmsweep300.inc"] = "\n".join(cmsweep_macro(bits, tag) for tag in CMSWEEP)
+
+    toggle_bits = int(round((WAKE_TOGGLE_S) * 300e6))
+    wake_bits = [1 - (k % 2) for k in range(toggle_bits)] + prbs7() + [0, 1]
+    positive, negative = legs(data_wave(wake_bits, 1 / 300e6, WAKE_RELEASE_S), 1.2)
+    files["wake300.inc"] = "\n".join([pwl_line("Vsrcp", "srcp", positive),
+                                      pwl_line("Vsrcn", "srcn", negative)])
+
+    step_bits = prbs7()[CMSTEP_FIRST_BIT:CMSTEP_FIRST_BIT + int(CMSTEP_STOP_S * 300e6)]
+    positive, negative = legs(data_wave(step_bits, 1 / 300e6, 0.0), cmstep_wave())
+    files["cmstep300.inc"] = "\n".join([pwl_line("Vsrcp", "srcp", positive),
+                                        pwl_line("Vsrcn", "srcn", negative)])
+    return files
+
+
+HEADER = "* generated by 'python3 -m indrx130.prbs'; do not edit\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("folder", nargs="?", default="benches/stim")
+    parser.add_argument("--check", action="store_true",
+                        help="exit 1 if a file in the folder differs from what would be written")
+    args = parser.parse_args(argv)
+    folder = pathlib.Path(args.folder)
+    stale = []
+    for name, body in stimuli().items():
+        text = HEADER + body + "\n"
+        path = folder / name
+        if args.check:
+            if not path.is_file() or path.read_text() != text:
+                stale.append(str(path))
+            continue
+        folder.mkdir(parents=True, exist_ok=True)
+        path.write_text(text)
+    if stale:
+        print("stale stimulus: " + ", ".join(stale), file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,73 @@
+* indrx130_bias: bias lines from iref, with power-down
+.subckt indrx130_bias iref pd pd3 vbni vbpi vbnd vbpd vbng vdd3 vdd18 vss
+
+* pd level shifter
+* pd = 0 with vdd18 off leaves both pull-downs off; the weak pull-up then sets the awake state.
+XMSA a pd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ wide: overrides the weak latch side at 1.62 V gate drive
+XMSW a pd vdd3 vdd3 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long: under 0.2 uA with pd high
+XMSP1 a b vdd3 vdd3 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak latch side
+XMSP2 b a vdd3 vdd3 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak latch side
+XMSN3 b a vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ holds b low when vdd18 is off
+* Gate on vdd18 and source on pd: on only while vdd18 is up and pd is low, so no vdd18 inverter is needed.
+XMSB b vdd18 pd vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ wide: overrides the weak latch side
+* Outputs are taken from b, whose fall at wake is driven by the strong pull-down.
+XMIP1 pdb3 b vdd3 vdd3 sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives six switch gates and the next inverter
+XMIN1 pdb3 b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half the PMOS for a mid trip
+XMIP2 pd3 pdb3 vdd3 vdd3 sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives pd3 port and eight switch gates
+XMIN2 pd3 pdb3 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half the PMOS for a mid trip
+
+* cascoded N master, always on
+* iref keeps flowing in power-down, so the pin stays at its working voltage and the master needs no wake.
+XMNM ng ng vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=1 nf=2 ad=2.32 as=2.32 pd=17.2 ps=17.2 $ two unit fingers at 20 uA
+XMNC iref iref ng vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=1 nf=2 ad=2.32 as=2.32 pd=17.2 ps=17.2 $ cascode diode, unit density
+
+* N lines: a follower matched to the cascode diode feeds a unit diode.
+* Its source then settles where the master's lower diode sits; at wake its full gate drive charges the line.
+XFNI fni iref vbni vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit finger: 10 uA at rest
+XSNI fni pd3 vdd3 vdd3 sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ supply switch, small drop at wake current
+XDNI vbni vbni vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit diode of the convention
+XCNI vbni pd3 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ power-down clamp
+
+XFND fnd iref vbnd vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit finger: 10 uA at rest
+XSND fnd pd3 vdd3 vdd3 sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ supply switch, small drop at wake current
+XDND vbnd vbnd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit diode of the convention
+XCND vbnd pd3 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ power-down clamp
+
+XFNG fng iref vbng vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit finger: 10 uA at rest
+XSNG fng pd3 vdd3 vdd3 sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ supply switch, small drop at wake current
+XDNG vbng vbng vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit diode of the convention
+XCNG vbng pd3 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ power-down clamp
+
+* P line vbpi: cascoded N sink into P diode fingers
+XOPI opi ng vss vss sky130_fd_pr__nfet_g5v0d10v5 w=12 l=1 nf=3 ad=2.9 as=2.9 pd=21.4 ps=21.4 $ three unit fingers: 30 uA for a faster final settle
+XKPI kpi iref opi vss sky130_fd_pr__nfet_g5v0d10v5 w=12 l=1 nf=3 ad=2.9 as=2.9 pd=21.4 ps=21.4 $ cascode, matches the master
+XWPI vbpi pdb3 kpi vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ branch switch
+XDPI vbpi vbpi vdd3 vdd3 sky130_fd_pr__pfet_g5v0d10v5 w=24 l=1 nf=3 ad=5.8 as=5.8 pd=41.4 ps=41.4 $ three unit fingers at 30 uA
+XCPI vbpi pdb3 vdd3 vdd3 sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ power-down clamp
+* wake booster: pulls vbpi down with 32 x (5 uA - sense current), off near the final value
+XSEPI zpi vbpi vdd3 vdd3 sky130_fd_pr__pfet_g5v0d10v5 w=16 l=1 nf=2 ad=4.64 as=4.64 pd=33.2 ps=33.2 $ two unit fingers: trips at a quarter of its final current
+XLPI lpi ng vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half finger: about 5 uA threshold
+XLSPI zpi pdb3 lpi vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch
+XZPI zpi zpi vdd3 vdd3 sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ short: small node capacitance
+XYPI wpi zpi vdd3 vdd3 sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ gain 4
+XVPI wpi wpi vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ short: small node capacitance
+XBPI vbpi wpi vss vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=0.5 nf=2 ad=4.64 as=4.64 pd=33.2 ps=33.2 $ gain 8
+XRZPI zpi pdb3 vdd3 vdd3 sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ power-down clamp
+XRWPI wpi pd3 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ power-down clamp
+
+* P line vbpd: the same
+XOPD opd ng vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=1 nf=2 ad=2.32 as=2.32 pd=17.2 ps=17.2 $ two unit fingers: 20 uA for a faster final settle
+XKPD kpd iref opd vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=1 nf=2 ad=2.32 as=2.32 pd=17.2 ps=17.2 $ cascode, matches the master
+XWPD vbpd pdb3 kpd vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ branch switch
+XDPD vbpd vbpd vdd3 vdd3 sky130_fd_pr__pfet_g5v0d10v5 w=16 l=1 nf=2 ad=4.64 as=4.64 pd=33.2 ps=33.2 $ two unit fingers at 20 uA
+XCPD vbpd pdb3 vdd3 vdd3 sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ power-down clamp
+XSEPD zpd vbpd vdd3 vdd3 sky130_fd_pr__pfet_g5v0d10v5 w=16 l=1 nf=2 ad=4.64 as=4.64 pd=33.2 ps=33.2 $ two unit fingers: trips at a quarter of its final current
+XLPD lpd ng vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half finger: about 5 uA threshold
+XLSPD zpd pdb3 lpd vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch
+XZPD zpd zpd vdd3 vdd3 sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ short: small node capacitance
+XYPD wpd zpd vdd3 vdd3 sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ gain 4
+XVPD wpd wpd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ short: small node capacitance
+XBPD vbpd wpd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ gain 4: smaller line
+XRZPD zpd pdb3 vdd3 vdd3 sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ power-down clamp
+XRWPD wpd pd3 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ power-down clamp
+.ends indrx130_bias

@@ -1,0 +1,18 @@
+# Porting from the published receiver
+
+indrx130 starts from the receiver of "Design of LVDS Transceiver for Network Communication" (Yin and Li, written in Chinese), sections 2.1 and 2.2. That design is a 0.35 um, 3.3 V receiver for 200 Mb/s: complementary NMOS and PMOS input pairs with current-mirror loads, replica pairs that sense the input common mode, and a current mirror that feeds a compensating current back into the input stage so that the output swing holds as the common mode moves. A differential amplifier follows it to restore the swing. We keep that structure and change the following.
+
+| Change | Reason |
+|---|---|
+| Devices are SKY130 g5v0d10v5 on a 3.0 to 3.6 V supply (vdd3) | the kit's 3.3 V devices. Their thresholds (about 0.8 V N, 0.75 to 1.05 V P) are higher than a 0.35 um process's, so the N and P pair overlap near 1.2 V had to be designed for, not assumed |
+| The P pair and the P replicas sit in wells tied to vdd3, not to their sources | body effect adds about 0.3 V to the P threshold at 0.05 V common mode, which buys the headroom of the P pair's NMOS loads with the low leg at 0.0 V |
+| The compensating current is made without a reference voltage: a constant current less the mirrored replica current, with only the positive remainder mirrored into the starved pair's tail | the published circuit's replica pairs drive a mirror directly; here the subtraction makes exactly one compensating current flow at each end of the range and none in the middle |
+| The second stage is a symmetrical OTA (NMOS pair, PMOS diode loads mirrored to one output, one side through an NMOS mirror) with a single-device tail | the published "differential amplifier after the receiver" gives a single-ended output whose midpoint moves with corner; the symmetrical OTA swings rail to rail about vdd3/2, which keeps the pulse-width distortion low. The tail is a single device because the pair's gates sit only 1.5 to 1.8 V above ground at ss_cold |
+| A level shifter to the 1.8 V core (vdd18): a restoring inverter on vdd3, then g5v0d10v5 inverters on vdd18 whose gates take the 0 to vdd3 swing, then core inverters | the deserializer's flop is a 1.8 V core cell. A pass NMOS with its gate on vdd18 cannot pass a valid high at 1.62 V and -40 C, and no core gate may see a 3.3 V edge |
+| Bias from a 20 uA reference current with cascoded mirrors, one branch a bias line | the published design's bias is not described in detail; separate branches charge the lines in parallel, so the macro wakes within 100 ns |
+| Power-down pin pd (1.8 V logic) | an integrated macro must stop its current; out is held low and iref is shunted to vss so that its pin stays near its working voltage |
+| 300 Mb/s instead of 200 Mb/s | the specification's data rate |
+
+## Port changes against the plan
+
+The plan's bias block had one N and one P line plus their cascode lines for every block. The block has instead one line a consumer (vbni and vbpi for the input stage, vbnd and vbpd for the detector, vbng for the gain stage), so that each line is charged by its own branch, and the cascode lines stay inside the bias block because every tail outside it is a single device. The bias block also hands the shifted power-down signal pd3 (0 or vdd3) to the shift block, which uses it to hold s2 low while the gain stage has no bias.
