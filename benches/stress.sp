@@ -15,7 +15,9 @@ Rterm_b inp_b inn_b 100
 Vvdd3_a vdd3_a 0 pwl(0 0 5n 0 25n {vdd} 420n {vdd} 440n 0)
 Vvdd18_a vdd18_a 0 pwl(0 0 45n 0 65n {vdd18} 380n {vdd18} 400n 0)
 Vpd_a pd_a 0 pwl(0 0 250n 0 250.1n {vdd18} 300n {vdd18} 300.1n 0)
-Iref_a vdd3_a iref_a 20u
+* the reference is an ideal 20 uA source that ramps with the supply it hangs from: a fixed
+* source would drive iref 2.3 V above an unpowered vdd3
+Iref_a vdd3_a iref_a pwl(0 0 5n 0 25n 20u 420n 20u 440n 0)
 Xa inp_a inn_a out_a pd_a iref_a vdd3_a vdd18_a 0 indrx130
 Xflop_a 0 out_a 0 0 vdd18_a vdd18_a q_a sky130_fd_sc_hd__dfxtp_1
 Cwire_a out_a 0 4f
@@ -24,14 +26,15 @@ Cwire_a out_a 0 4f
 Vvdd3_b vdd3_b 0 pwl(0 0 45n 0 65n {vdd} 380n {vdd} 400n 0)
 Vvdd18_b vdd18_b 0 pwl(0 0 5n 0 25n {vdd18} 420n {vdd18} 440n 0)
 Vpd_b pd_b 0 pwl(0 0 250n 0 250.1n {vdd18} 300n {vdd18} 300.1n 0)
-Iref_b vdd3_b iref_b 20u
+Iref_b vdd3_b iref_b pwl(0 0 45n 0 65n 20u 380n 20u 400n 0)
 Xb inp_b inn_b out_b pd_b iref_b vdd3_b vdd18_b 0 indrx130
 Xflop_b 0 out_b 0 0 vdd18_b vdd18_b q_b sky130_fd_sc_hd__dfxtp_1
 Cwire_b out_b 0 4f
 
 .save v(xa.xshift.buffered) v(xa.xshift.pullup) v(out_a) v(pd_a) v(vdd18_a)
 .save v(xb.xshift.buffered) v(xb.xshift.pullup) v(out_b) v(pd_b) v(vdd18_b)
-.tran 20p 460n 0 20p
+* 10 ps steps: at 20 ps the solver stalled on a data breakpoint at 98.67 ns
+.tran 10p 460n 0 10p
 
 .control
 run
