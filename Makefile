@@ -26,12 +26,9 @@ signoff: build
 
 test: pytest signoff
 
-# design-review runs outside CI: R1 (shift block at four corners) and R3 (input headroom)
+# design-review runs outside CI: R1 (shift block alone) and R3 (input stage with the detector)
 review:
-	cd benches/review && for corner in ss_cold sf_cold fs_hot fs_cold; do \
-		ngspice -b -D corner=$$corner r1_shift.sp; done
-	cd benches/review && for corner in fs_hot sf_cold ss_cold; do \
-		ngspice -b -D corner=$$corner r3_input_headroom.sp; done
+	benches/review/run_cases.sh
 
 clean:
 	rm -rf build
