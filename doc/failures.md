@@ -29,10 +29,11 @@ Each failure met while building indrx130, with its cause and its fix. Figures ar
 - Cause: the thick PMOS's drive at 1.62 V and -40 C.
 - Fix: an NMOS follower (Xfollow) driven by an in-phase copy of the restored signal on vdd3 lifts the shifted node to about 1.4 V on the full vdd3 gate swing, and the thick PMOS only finishes the high level. The design review's R1 run then gives 0.41 to 0.56 ns from s2 to out over ss_cold, fs_hot, sf_cold and the fs cold crossing (`benches/review/run_cases.sh`, shift block alone, schematic).
 
-### core_stress at ff_hot: 2.000 V against 1.98 V (still pending)
-- Seen: at ff_hot vdd18 is 1.98 V, the limit itself, so any excursion of a core device's terminal past a core rail that lasts 100 ps fails the row. The stress bench reads core_vmax 2.000 V there; at tt it reads 1.851 V, between `buffered` and vdd18 of the macro whose vdd18 rises first, at 252.5 ns, just after pd rises.
-- Attempts, each the stress bench at ff_hot (`signoff sim signoff/indrx130.toml stress --corner ff_hot`, schematic): the first, whose change was not written down, 2.000 V; a thick NMOS in the buffer, 2.0015 V; a smaller down-shift NMOS, 2.0031 V; a larger follower, 1.999 V; the last two together, 2.0014 V.
-- Status: none of the attempts reached the limit, and the circuit kept its first form. The row stays in `signoff/pending` with the figure of the whole CI run until the whole specification is built; the next attempts aim at the edge rate of the output stage against its holding devices, as the plan's stress budget asks.
+### core_stress at ff_hot: 2.035 V against 1.98 V (still pending)
+- Seen: at ff_hot vdd18 is 1.98 V, the limit itself, so any excursion of a core device's terminal past a core rail that lasts 100 ps fails the row. In the whole CI run the stress bench reads core_vmax 2.035 V at ff_hot, between `buffered` and pd of the macro whose vdd18 rises first, at 339.8 ns: as `shifted` rises with data, its coupling through the buffer's gate-drain capacitance lifts `buffered` from 1.98 V to a peak of 2.26 V (core_vpeak) for about 100 ps, before the buffer's thick NMOS pulls it down. At tt the bench reads 1.851 V.
+- Cause: `buffered` carries only two small core gates, so the thick buffer's own gate-drain capacitance dominates it, and `shifted` rises fast on the follower's full vdd3 gate drive.
+- Attempts, each the stress bench at ff_hot (`signoff sim signoff/indrx130.toml stress --corner ff_hot`, schematic), made before the CI run above: the first, whose change was not written down, 2.000 V; a thick NMOS in the buffer, 2.0015 V; a smaller down-shift NMOS, 2.0031 V; a larger follower, 1.999 V; the last two together, 2.0014 V. None reached the limit, and the circuit kept its first form.
+- Status: the row stays in `signoff/pending` with the figure of the whole CI run until the whole specification is built. The next attempts aim at the kick itself: the ratio of the buffer's gate-drain capacitance to the load on `buffered`, and the rise rate of `shifted`.
 
 ## Benches
 
@@ -48,4 +49,8 @@ Each failure met while building indrx130, with its cause and its fix. Figures ar
 ### Offset sweep never ended at one mismatch sample
 - Seen: at mismatch seed 3 the offset bench's downward DC sweep needed dynamic gmin stepping at almost every point (hundreds of times) and had not finished when stopped; the upward sweep and the other samples ended. Alone, one macro with its load converged; so did the three macros without their load flops.
 - Cause: the load flop's slave latch holds, with CLK low, and has no input in a DC bench. The starting operating point could leave it at its metastable point, where Newton's method fails at each new sweep point. The sweep in signoff's ngspice set-up (HSPICE compatibility mode) is more sensitive to it than the default mode.
-- Fix: a `.nodeset` on each flop's slave latch node puts it in a stable state; the sweep at seed 3 then runs with no gmin stepping. The sweep now spans ±100 mV at the source (±50 mV at the pins) in 0.25 mV steps, to keep the 30 samples within the run budget.
+- Fix: a `.nodeset` on each flop's slave latch node puts it in a stable state; the sweep at seed 3 then runs with no gmin stepping. One other sample, seed 12, still needs gmin stepping at some points (10 times in its four sweeps) and ends.
+
+### Offset bench took 42 CPU minutes
+- Seen: the whole CI run spent 41.8 CPU minutes on the 30 offset samples, against 4 in the plan's run budget; each sample swept 801 points a direction in 0.25 mV steps, and in signoff's ngspice set-up each point took about 22 Newton iterations.
+- Fix: each direction now runs a coarse sweep in 2 mV steps over ±100 mV at the source, then a fine sweep in 0.25 mV steps only across the three macros' crossings, 4 mV to spare each side. The 30 samples take 8.1 CPU minutes (`signoff sim signoff/indrx130.toml offset --corner tt`), and the three sigmas are unchanged to the last digit: 5.016, 3.515 and 3.221 mV.

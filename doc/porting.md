@@ -10,7 +10,7 @@ indrx130 starts from the receiver of "Design of LVDS Transceiver for Network Com
 | The second stage is a symmetrical OTA (NMOS pair, PMOS diode loads mirrored to one output, one side through an NMOS mirror) with a single-device tail | the published "differential amplifier after the receiver" gives a single-ended output whose midpoint moves with corner; the symmetrical OTA swings rail to rail about vdd3/2, which keeps the pulse-width distortion low. The tail is a single device because the pair's gates sit only 1.5 to 1.8 V above ground at ss_cold |
 | A level shifter to the 1.8 V core (vdd18): a restoring inverter on vdd3, then g5v0d10v5 inverters on vdd18 whose gates take the 0 to vdd3 swing, then core inverters | the deserializer's flop is a 1.8 V core cell. A pass NMOS with its gate on vdd18 cannot pass a valid high at 1.62 V and -40 C, and no core gate may see a 3.3 V edge |
 | Bias from a 20 uA reference current with cascoded mirrors, one branch a bias line | the published design's bias is not described in detail; separate branches charge the lines in parallel, so the macro wakes within 100 ns |
-| Power-down pin pd (1.8 V logic) | an integrated macro must stop its current; out is held low and iref is shunted to vss so that its pin stays near its working voltage |
+| Power-down pin pd (1.8 V logic) | an integrated macro must stop its current; out is held low, every bias branch stops, and iref flows on through the always-on master mirror to vss, so that its pin stays at its working voltage (2.29 V at tt, wake bench) and the master needs no wake |
 | 300 Mb/s instead of 200 Mb/s | the specification's data rate |
 
 ## Port changes against the plan
