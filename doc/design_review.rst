@@ -137,3 +137,140 @@ Second review
        common modes (0.05, 0.3, 0.6, 0.9 to 1.9 V in 0.1 V steps, 2.1 and 2.35 V), with the own
        rows ``receive_cmsweep`` (no error) and ``delay_cmsweep`` (2.2 ns) at every corner.
      - At tt, 0 errors and tpd_max 1.190 ns. At every corner: see the CI run below.
+
+Corner results of the whole CI run
+----------------------------------
+
+The rows named "see the CI run below" above, from the whole CI run of ``make test``, schematic,
+at the five corners of the locked limits (figures as the benches print them).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - prbs errors (R1, R3)
+     - tpd_max, ns
+     - spread, ps (R4)
+     - pwd, ps
+     - wake, ns / iref_pd_v, V (R6)
+     - cmstep errors / settle, ns (R9)
+     - prbs500 errors (R10)
+     - cmsweep errors / tpd_max, ns (S1)
+   * - tt
+     - 0
+     - 1.161
+     - 125.7
+     - 23.1
+     - 3.42 / 2.291
+     - 0 / 5
+     - 0
+     - 0 / 1.190
+   * - ss_cold
+     - 0
+     - 1.229
+     - 229.8
+     - 10.9
+     - 3.42 / 2.477
+     - 0 / 5
+     - 0
+     - 0 / 1.252
+   * - ff_hot
+     - 0
+     - 1.207
+     - 108.3
+     - 47.5
+     - 3.42 / 2.089
+     - 0 / 5
+     - 0
+     - 0 / 1.211
+   * - fs_hot
+     - 0
+     - 1.375
+     - 216.6
+     - 73.5
+     - 3.42 / 2.347
+     - 0 / 5
+     - 0
+     - 0 / 1.399
+   * - sf_cold
+     - 0
+     - 1.184
+     - 214.1
+     - 71.0
+     - 3.42 / 2.226
+     - 0 / 5
+     - 0
+     - 0 / 1.205
+
+wake and settle are read in whole bits (3.33 ns at 300 Mb/s): 3.42 ns means that the run of
+127 right bits starts at the second bit after release, and 5 ns that the delay is settled within two bits of a
+ramp's end, inside the 7 ns budget. In power-down the macro draws 20.6 to 21.4 uA over the
+corners, iref itself.
+
+Run budget (R8)
+---------------
+
+CPU minutes of each bench in the whole CI run of ``make test`` on 8 cores, schematic, against
+the plan's run budget. The report of ``signoff run`` gives only the spec check's total, 351 s of
+wall time, so each figure here is the time from a run's deck to its log in its run folder; every
+run is one ngspice thread, so that is its CPU time. The whole CI run took 6.0 minutes of wall
+time and 39.9 CPU minutes (``time .ci/run``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Runs
+     - Budget, CPU min
+     - Measured, CPU min
+     - Longest run, s
+   * - prbs
+     - 5
+     - 12
+     - 4.0
+     - 55
+   * - prbs500
+     - 5
+     - 8
+     - 3.4
+     - 48
+   * - edges
+     - 10
+     - 4
+     - 2.4
+     - 19
+   * - offset
+     - 30
+     - 4
+     - 9.7
+     - 30
+   * - cmstep, wake, stress, noise
+     - 20
+     - 10
+     - 9.6 (stress 7.8)
+     - 99
+   * - cmsweep (added for S1, not in the plan)
+     - 5
+     - none
+     - 10.1
+     - 135
+   * - model bench
+     - 5
+     - 8
+     - not built
+     -
+   * - faults
+     - 3
+     - 10
+     - not built
+     -
+   * - DRC, LVS and extraction of two blocks
+     - 2
+     - 4
+     - not built
+     -
+
+The built items take 39.3 CPU minutes against the 38 that the plan gave the same items, with
+cmsweep added and offset over its line; with the unbuilt items at their budgets the whole would
+be about 61 CPU minutes against 60. The offset bench was cut from 41.8 CPU minutes to 9.7 by a
+coarse-then-fine sweep (``doc/failures.md``). The run with 2 workers has not been made.
