@@ -135,7 +135,7 @@ Second review
      - major
      - Held for the plan. The project adds the cmsweep bench: short PRBS7 at sixteen static
        common modes (0.05, 0.3, 0.6, 0.9 to 1.9 V in 0.1 V steps, 2.1 and 2.35 V), with the own
-       rows ``receive_cmsweep`` (no error) and ``delay_cmsweep`` (2.2 ns) at every corner.
+       rows ``receive_cmsweep`` (no error) and ``delay_cmsweep`` (2.2 ns) at every corner. The model, not built yet, must place its common-mode points as densely across the crossover; that rule stands in its pending row.
      - At tt, 0 errors and tpd_max 1.190 ns. At every corner: see the CI run below.
 
 Corner results of the whole CI run
