@@ -45,8 +45,8 @@ First review
        or longer; core_vpeak is printed beside it.
      - Measurement cases ``test_plateau_caught_by_core_vmax`` and
        ``test_spike_caught_by_core_vpeak_only`` pass. Stress bench: tt core_vmax 1.851 V,
-       core_vpeak 2.139 V; ff_hot core_vmax 2.000 V, over the limit after five recorded attempts
-       (``doc/failures.md``), so ``core_stress`` is pending.
+       core_vpeak 2.139 V; ff_hot core_vmax 2.035 V in the whole CI run, over the limit after five
+       recorded attempts (``doc/failures.md``), so ``core_stress`` is pending.
    * - R3
      - The 0.05 V headroom was put on the wrong skewed corner: in this kit fs is the slow NMOS,
        fast PMOS case, where the P pair's N loads have about -0.05 V of margin at 100 C.
@@ -108,8 +108,9 @@ First review
      - The load left out the 20 um output wire.
      - minor
      - Load is the flop D pin plus 4 fF of wire.
-     - ``benches/three_macros.inc``, ``cmsweep.sp``, ``stress.sp``, ``wake.sp`` and
-       ``cmstep.sp`` read: each output has the flop and the 4 fF wire.
+     - ``benches/three_macros.inc``, ``stim/cmsweep300.inc`` (written by the stimulus
+       generator), ``stress.sp``, ``wake.sp``, ``cmstep.sp`` and ``noise.sp`` read: each output
+       has the flop and the 4 fF wire.
    * - R12
      - Bias lines charged in series take 45 to 90 ns to wake at ss_cold.
      - minor

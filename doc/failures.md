@@ -1,11 +1,11 @@
 # Design failures
 
-Each failure met while building indrx130, with its cause and its fix. Figures are from the schematic at the corner named; the run that gave them is named beside them.
+Each failure met while building indrx130, with its cause and its fix. Figures are from the schematic at the corner named; the run that gave them is named beside them. Where a note gives no figure for what was seen, the failing run's figures were not kept.
 
 ## Circuits
 
 ### P bias lines woke too slowly
-- Seen: in the wake bench, the P lines vbpi and vbpd took far longer than the N lines to settle after pd fell. Each is a large PMOS diode charged from vdd3's side by a 20 to 30 uA branch, and the last part of the settle runs on a shrinking overdrive.
+- Seen: in the wake bench, the P lines vbpi and vbpd settled after pd fell much later than the N lines (no figure kept). Each is a large PMOS diode charged from vdd3's side by a 20 to 30 uA branch, and the last part of the settle runs on a shrinking overdrive.
 - Cause: a diode-connected line charged by its own final current slows down as it nears its value.
 - Fix: a wake booster on each P line (`indrx130_bias`, devices XSEP*, XLP*, XZP*, XYP*, XVP*, XBP*): a sense finger compares the line's current with about 5 uA and, while it is below, pulls the line down through a gain of 32; near the final value it turns itself off. With it, wake reads 3.42 ns at tt (`signoff sim signoff/indrx130.toml wake --corner tt`, schematic).
 
@@ -38,13 +38,13 @@ Each failure met while building indrx130, with its cause and its fix. Figures ar
 ## Benches
 
 ### Stress bench drove iref into an unpowered supply
-- Seen: with a fixed 20 uA source from vdd3 to iref, iref was pushed about 2.3 V above vdd3 while vdd3 was still at 0 V, and the macro's wells and junctions were forward-biased.
+- Seen: with a fixed 20 uA source from vdd3 to iref, iref sat about 2.3 V above vdd3 while vdd3 was still at 0 V, a state that no real reference on that supply can reach.
 - Cause: an ideal current source keeps its current whatever its supply does.
 - Fix: the reference ramps with the supply it hangs from (a PWL current in `benches/stress.sp`).
 
 ### Stress bench stalled on a data breakpoint
 - Seen: with a 20 ps step limit the transient stopped making progress near 98.67 ns, at a data breakpoint.
-- Fix: a 10 ps step limit (`.tran 10p 460n 0 10p`); the whole run then ends at tt.
+- Fix: a 10 ps step limit (`.tran 10p 460n 0 10p`); the run then ends, at all five corners of the whole CI run.
 
 ### Offset sweep never ended at one mismatch sample
 - Seen: at mismatch seed 3 the offset bench's downward DC sweep needed dynamic gmin stepping at almost every point (hundreds of times) and had not finished when stopped; the upward sweep and the other samples ended. Alone, one macro with its load converged; so did the three macros without their load flops.
