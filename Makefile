@@ -2,13 +2,31 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all build sim test pytest signoff review clean
+.PHONY: all build layout pngs sim test pytest signoff review clean
 
-all: build
+all: build layout
 
 # generated PWL stimulus and the static common-mode fixture
 build:
 	$(PYTHON) -m indrx130.prbs benches/stim
+
+# drawn blocks: each Magic script runs in a clean folder and writes CELL.gds there
+LAYOUTS := indrx130_input indrx130_detect
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_EXE ?= /opt/eda/bin/python3
+
+layout: $(LAYOUTS:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl
+	rm -rf build/layout/$*.work
+	mkdir -p build/layout/$*.work
+	cd build/layout/$*.work && $(MAGIC) ../../../layout/$*.tcl </dev/null >magic.log 2>&1 || { tail -20 magic.log; exit 1; }
+	test -s build/layout/$*.work/$*.gds || { tail -20 build/layout/$*.work/magic.log; echo "layout: no $*.gds"; exit 1; }
+	cp build/layout/$*.work/$*.gds $@
+
+# pictures of the layouts for the docs
+pngs: layout
+	for cell in $(LAYOUTS); do $(PYTHON_EXE) layout/png.py build/layout/$$cell.gds doc/$$cell.png; done
 
 sim: build
 	signoff sim signoff/indrx130.toml prbs --corner $(CORNER)
@@ -16,7 +34,7 @@ sim: build
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: build
+signoff: build layout
 	@set -e; for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		signoff run $$config; \
