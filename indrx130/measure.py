@@ -251,6 +251,24 @@ def receive(path, tags, bit_s, start_s, settle, count, threshold, currents=True)
     return figures
 
 
+def amplitude(path, groups, bit_s, start_s, settle, count, threshold):
+    """Errors and largest delay over every macro, and each amplitude's spread over its common modes."""
+    tags = [tag for macros in groups.values() for tag in macros]
+    figures = receive(path, tags, bit_s, start_s, settle, count, threshold, currents=False)
+    figures.pop("spread_ps", None)
+    spreads = {}
+    for name, macros in groups.items():
+        rises = [figures.get(f"tplh_{tag}_ps") for tag in macros]
+        falls = [figures.get(f"tphl_{tag}_ps") for tag in macros]
+        if None in rises or None in falls:
+            continue
+        spreads[f"spread_{name}_ps"] = max(max(rises) - min(rises), max(falls) - min(falls))
+    figures.update(spreads)
+    if len(spreads) == len(groups):
+        figures["spread_max_ps"] = max(spreads.values())
+    return figures
+
+
 def offset(up_path, down_path, tags, threshold):
     """Input offset: the differential input at out's mid-level crossing, mean of both sweep directions."""
     columns = []
@@ -417,8 +435,8 @@ NOISE_EDGE_S = 1e-9
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=["prbs", "prbs500", "edges", "cmsweep", "offset", "wake", "cmstep",
-                                          "stress", "noise"])
+    parser.add_argument("bench", choices=["prbs", "prbs500", "edges", "cmsweep", "amplitude", "offset", "wake",
+                                          "cmstep", "stress", "noise"])
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
     parser.add_argument("--nodes", default="", help="stress: node names, comma-separated, groups split by ;")
     args = parser.parse_args(argv)
@@ -437,6 +455,9 @@ def main(argv=None):
         elif args.bench == "cmsweep":
             figures = receive(folder / "cmsweep.txt", list(prbs.CMSWEEP), 1 / 300e6, prbs.PRBS_START_S,
                               prbs.CMSWEEP_SETTLE_BITS, prbs.CMSWEEP_BITS, threshold, currents=False)
+        elif args.bench == "amplitude":
+            figures = amplitude(folder / "amplitude.txt", prbs.amplitude_groups(), 1 / 300e6, prbs.PRBS_START_S,
+                                prbs.PRBS_SETTLE_BITS, 127, threshold)
         elif args.bench == "offset":
             figures = offset(folder / "offset_up.txt", folder / "offset_down.txt", tags, threshold)
         elif args.bench == "wake":

@@ -87,6 +87,22 @@ CMSWEEP = {f"cm{round(v * 100):03d}": v for v in
 CMSWEEP_SETTLE_BITS = 8
 CMSWEEP_BITS = 24
 
+# Differential amplitudes at the pins (V), each at the lowest, middle and highest common mode
+# that keeps both legs within 0 to 2.4 V.
+AMPLITUDES = [0.1, 0.2, 0.45]
+LEG_RANGE_V = (0.0, 2.4)
+
+
+def amplitude_groups():
+    """{amplitude tag: {macro tag: (common mode, amplitude)}} for the amplitude bench."""
+    groups = {}
+    for amplitude in AMPLITUDES:
+        low = round(LEG_RANGE_V[0] + amplitude / 2, 4)
+        high = round(LEG_RANGE_V[1] - amplitude / 2, 4)
+        name = f"a{round(amplitude * 1000):03d}"
+        groups[name] = {f"{name}_cm{round(cm * 1000):04d}": (cm, amplitude) for cm in (low, 1.2, high)}
+    return groups
+
 
 def prbs_bits(settle=PRBS_SETTLE_BITS):
     """Settling bits (the end of the sequence, so the pattern runs on unbroken), then the 127 bits."""
@@ -94,12 +110,12 @@ def prbs_bits(settle=PRBS_SETTLE_BITS):
     return sequence[-settle:] + sequence
 
 
-def cmsweep_macro(bits, tag):
-    """Source, macro, load and saved vectors of one static common mode of the cmsweep bench."""
+def static_macro(bits, tag, common_mode, swing_v=SWING_V, label=None):
+    """Source, macro, load and saved vectors of one macro at a static common mode."""
     data = data_wave(bits, 1 / 300e6, PRBS_START_S)
-    positive, negative = legs(data, CMSWEEP[tag])
+    positive, negative = legs(data, common_mode, swing_v)
     return "\n".join([
-        f"* common mode {CMSWEEP[tag]} V",
+        f"* {label or f'common mode {common_mode} V'}",
         pwl_line(f"Vsrcp_{tag}", f"srcp_{tag}", positive),
         pwl_line(f"Vsrcn_{tag}", f"srcn_{tag}", negative),
         f"Rsp_{tag} srcp_{tag} inp_{tag} 50",
@@ -140,7 +156,14 @@ def stimuli():
                                        PRBS_START_S, COMMON_MODES)
 
     bits = prbs_bits(CMSWEEP_SETTLE_BITS)[:CMSWEEP_SETTLE_BITS + CMSWEEP_BITS]
-    files["cmsweep300.inc"] = "\n".join(cmsweep_macro(bits, tag) for tag in CMSWEEP)
+    files["cmsweep300.inc"] = "\n".join(static_macro(bits, tag, CMSWEEP[tag]) for tag in CMSWEEP)
+
+    amplitude = []
+    for macros in amplitude_groups().values():
+        for tag, (common_mode, swing) in macros.items():
+            label = f"+-{round(swing * 1000)} mV at common mode {common_mode} V"
+            amplitude.append(static_macro(prbs_bits(), tag, common_mode, swing, label))
+    files["amplitude300.inc"] = "\n".join(amplitude)
 
     toggle_bits = int(round((WAKE_TOGGLE_S) * 300e6))
     wake_bits = [1 - (k % 2) for k in range(toggle_bits)] + prbs7() + [0, 1]
