@@ -24,7 +24,9 @@ xdetect inp inn icn icp vbnd vbpd vdd3 0 indrx130_detect
 
 .control
 set num_threads=1
-* saturation margin is |vds| - |vdsat|; a1 is d(s1p-s1n)/d(inp-inn); gm is the pairs' transconductance
+* saturation margin is |vds| - |vdsat|; a1 is d(s1p-s1n)/d(inp-inn); gm is the pairs' transconductance;
+* ratio is a mirror's output current over its diode's (xm1/xd1, xm2/xd2); a1 is taken at the
+* 0.1 V differential of the headroom case, a1_balanced with both legs at the common mode
 alter vinp dc=0.1
 alter vinn dc=0.0
 op
@@ -39,10 +41,19 @@ let cm005_xrp2_margin = abs(@m.xdetect.xrp2.msky130_fd_pr__pfet_g5v0d10v5[vds]) 
 let cm005_gm = (@m.xinput.xn1.msky130_fd_pr__nfet_g5v0d10v5[gm] + @m.xinput.xn2.msky130_fd_pr__nfet_g5v0d10v5[gm] + @m.xinput.xp1.msky130_fd_pr__pfet_g5v0d10v5[gm] + @m.xinput.xp2.msky130_fd_pr__pfet_g5v0d10v5[gm])/2
 let cm005_icompp = abs(@m.xdetect.xcompp.msky130_fd_pr__pfet_g5v0d10v5[id])
 let cm005_icompn = abs(@m.xdetect.xcompn.msky130_fd_pr__nfet_g5v0d10v5[id])
+let cm005_ratio1 = @m.xinput.xm1.msky130_fd_pr__nfet_g5v0d10v5[id] / @m.xinput.xd1.msky130_fd_pr__nfet_g5v0d10v5[id]
+let cm005_ratio2 = @m.xinput.xm2.msky130_fd_pr__nfet_g5v0d10v5[id] / @m.xinput.xd2.msky130_fd_pr__nfet_g5v0d10v5[id]
+let cm005_xd1_ua = @m.xinput.xd1.msky130_fd_pr__nfet_g5v0d10v5[id] * 1e6
+let cm005_xd2_ua = @m.xinput.xd2.msky130_fd_pr__nfet_g5v0d10v5[id] * 1e6
+print cm005_ratio1 cm005_ratio2 cm005_xd1_ua cm005_xd2_ua
 print cm005_xn1_margin cm005_xn2_margin cm005_xp1_margin cm005_xp2_margin cm005_xrn1_margin cm005_xrn2_margin cm005_xrp1_margin cm005_xrp2_margin cm005_gm cm005_icompp cm005_icompn
 dc vinp 0.1 0.10200000000000001 0.002
 let cm005_a1 = (v(s1p)[1] - v(s1n)[1] - v(s1p)[0] + v(s1n)[0])/0.002
 print cm005_a1
+alter vinn dc=0.05
+dc vinp 0.05 0.052 0.002
+let cm005_a1_balanced = (v(s1p)[1] - v(s1n)[1] - v(s1p)[0] + v(s1n)[0])/0.002
+print cm005_a1_balanced
 alter vinp dc=1.25
 alter vinn dc=1.15
 op
@@ -57,10 +68,19 @@ let cm120_xrp2_margin = abs(@m.xdetect.xrp2.msky130_fd_pr__pfet_g5v0d10v5[vds]) 
 let cm120_gm = (@m.xinput.xn1.msky130_fd_pr__nfet_g5v0d10v5[gm] + @m.xinput.xn2.msky130_fd_pr__nfet_g5v0d10v5[gm] + @m.xinput.xp1.msky130_fd_pr__pfet_g5v0d10v5[gm] + @m.xinput.xp2.msky130_fd_pr__pfet_g5v0d10v5[gm])/2
 let cm120_icompp = abs(@m.xdetect.xcompp.msky130_fd_pr__pfet_g5v0d10v5[id])
 let cm120_icompn = abs(@m.xdetect.xcompn.msky130_fd_pr__nfet_g5v0d10v5[id])
+let cm120_ratio1 = @m.xinput.xm1.msky130_fd_pr__nfet_g5v0d10v5[id] / @m.xinput.xd1.msky130_fd_pr__nfet_g5v0d10v5[id]
+let cm120_ratio2 = @m.xinput.xm2.msky130_fd_pr__nfet_g5v0d10v5[id] / @m.xinput.xd2.msky130_fd_pr__nfet_g5v0d10v5[id]
+let cm120_xd1_ua = @m.xinput.xd1.msky130_fd_pr__nfet_g5v0d10v5[id] * 1e6
+let cm120_xd2_ua = @m.xinput.xd2.msky130_fd_pr__nfet_g5v0d10v5[id] * 1e6
+print cm120_ratio1 cm120_ratio2 cm120_xd1_ua cm120_xd2_ua
 print cm120_xn1_margin cm120_xn2_margin cm120_xp1_margin cm120_xp2_margin cm120_xrn1_margin cm120_xrn2_margin cm120_xrp1_margin cm120_xrp2_margin cm120_gm cm120_icompp cm120_icompn
 dc vinp 1.25 1.252 0.002
 let cm120_a1 = (v(s1p)[1] - v(s1n)[1] - v(s1p)[0] + v(s1n)[0])/0.002
 print cm120_a1
+alter vinn dc=1.2
+dc vinp 1.2 1.202 0.002
+let cm120_a1_balanced = (v(s1p)[1] - v(s1n)[1] - v(s1p)[0] + v(s1n)[0])/0.002
+print cm120_a1_balanced
 alter vinp dc=2.4
 alter vinn dc=2.3
 op
@@ -75,9 +95,18 @@ let cm235_xrp2_margin = abs(@m.xdetect.xrp2.msky130_fd_pr__pfet_g5v0d10v5[vds]) 
 let cm235_gm = (@m.xinput.xn1.msky130_fd_pr__nfet_g5v0d10v5[gm] + @m.xinput.xn2.msky130_fd_pr__nfet_g5v0d10v5[gm] + @m.xinput.xp1.msky130_fd_pr__pfet_g5v0d10v5[gm] + @m.xinput.xp2.msky130_fd_pr__pfet_g5v0d10v5[gm])/2
 let cm235_icompp = abs(@m.xdetect.xcompp.msky130_fd_pr__pfet_g5v0d10v5[id])
 let cm235_icompn = abs(@m.xdetect.xcompn.msky130_fd_pr__nfet_g5v0d10v5[id])
+let cm235_ratio1 = @m.xinput.xm1.msky130_fd_pr__nfet_g5v0d10v5[id] / @m.xinput.xd1.msky130_fd_pr__nfet_g5v0d10v5[id]
+let cm235_ratio2 = @m.xinput.xm2.msky130_fd_pr__nfet_g5v0d10v5[id] / @m.xinput.xd2.msky130_fd_pr__nfet_g5v0d10v5[id]
+let cm235_xd1_ua = @m.xinput.xd1.msky130_fd_pr__nfet_g5v0d10v5[id] * 1e6
+let cm235_xd2_ua = @m.xinput.xd2.msky130_fd_pr__nfet_g5v0d10v5[id] * 1e6
+print cm235_ratio1 cm235_ratio2 cm235_xd1_ua cm235_xd2_ua
 print cm235_xn1_margin cm235_xn2_margin cm235_xp1_margin cm235_xp2_margin cm235_xrn1_margin cm235_xrn2_margin cm235_xrp1_margin cm235_xrp2_margin cm235_gm cm235_icompp cm235_icompn
 dc vinp 2.4 2.4019999999999997 0.002
 let cm235_a1 = (v(s1p)[1] - v(s1n)[1] - v(s1p)[0] + v(s1n)[0])/0.002
 print cm235_a1
+alter vinn dc=2.35
+dc vinp 2.35 2.352 0.002
+let cm235_a1_balanced = (v(s1p)[1] - v(s1n)[1] - v(s1p)[0] + v(s1n)[0])/0.002
+print cm235_a1_balanced
 .endc
 .end

@@ -1,12 +1,15 @@
 #!/usr/bin/env bash
-# Design-review runs outside CI: R1 (shift block alone) and R3 (input stage and detector
-# headroom). Each deck is written for one case; this script writes a copy of it per case
-# into build/review, with the kit section, temperature and supplies of that case, and runs
-# it there with one ngspice thread. Logs: build/review/DECK_CASE.log.
+# Design-review runs outside CI: R1 (shift block alone), R3 (input stage and detector
+# headroom) and B7 (input stage alone against input amplitude). Each deck is written for one
+# case; this script writes a copy of it per case into build/review, with the kit section,
+# temperature and supplies of that case, and runs it there with one ngspice thread.
+# Logs: build/review/DECK_CASE.log.
 set -euo pipefail
 cd "$(dirname "$0")/../.."
 out=build/review
 mkdir -p "$out"
+# bin by finger width, as signoff's ngspice does; without it a w/nf device takes the bin of its total width
+printf 'set ngbehavior=hsa\nset ng_nomodcheck\n' > "$out/.spiceinit"
 
 # case: kit section, temperature, vdd3, vdd18
 declare -A section=([ss_cold]=ss [sf_cold]=sf [fs_hot]=fs [fs_cold]=fs [ff_hot]=ff [tt]=tt)
@@ -28,4 +31,5 @@ run() {
 }
 
 for case in ss_cold fs_hot sf_cold fs_cold; do run r1_shift "$case"; done
-for case in fs_hot sf_cold ss_cold; do run r3_input_headroom "$case"; done
+for case in fs_hot sf_cold ss_cold tt ff_hot; do run r3_input_headroom "$case"; done
+for case in ss_cold sf_cold tt; do run b7_input_amplitude "$case"; done
