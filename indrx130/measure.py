@@ -340,6 +340,71 @@ def cmstep(path, bit_s, start_s, count, threshold, ramps, guard_s=10e-9, toleran
     return {"errors": errors, "settle_ns": settle * 1e9}
 
 
+# detector alone: 0.05 -> 2.35 V in 5 ns, then back (benches/detect.sp)
+DETECT_RAMPS = [(10e-9, 15e-9, 0.05, 2.35), (50e-9, 55e-9, 2.35, 0.05)]
+DETECT_STOP_S = 90e-9
+
+
+def detect(path, ramps, stop_s, fraction=0.1, final_s=2e-9, quiet_s=10e-9, common_tolerance=0.02):
+    """Settling of both compensating currents after each common-mode ramp.
+
+    A current has settled once it stays within fraction of the full current of its final value,
+    the mean of the plateau's last final_s. The full current is the larger of the N-side current
+    at the top of the range and the P-side current at the bottom."""
+    data = read_wrdata(path, ["v(inp)", "v(inn)", "i(vicn)", "i(vicp)", "i(vvdd3)"], stop_s)
+    t = data["scale"]
+    common = (data["v(inp)"] + data["v(inn)"]) / 2
+    for start, stop, low, high in ramps:
+        for when, level in ((start, low), (stop, high)):
+            if abs(sample(t, common, when) - level) > common_tolerance:
+                raise MeasureError(f"common mode at {when * 1e9:.1f} ns is not {level} V")
+    currents = {"compn": -data["i(vicn)"], "compp": data["i(vicp)"]}
+    supply = -data["i(vvdd3)"]
+
+    ends = [stop for _, stop, _, _ in ramps]
+    plateaus = list(zip(ends, [start for start, _, _, _ in ramps[1:]] + [stop_s]))
+    top = max(range(len(ramps)), key=lambda k: ramps[k][3])
+    bottom = min(range(len(ramps)), key=lambda k: ramps[k][3])
+
+    finals = {}
+    for k, (_, stop) in enumerate(plateaus):
+        for name, current in currents.items():
+            finals[k, name] = mean_current(t, current, stop - final_s, stop)
+    full = max(abs(finals[top, "compn"]), abs(finals[bottom, "compp"]))
+    if full < 1e-6:
+        raise MeasureError(f"full compensating current is {full * 1e6:.3g} uA")
+
+    band = fraction * full
+    settle = 0.0
+    for k, (end, stop) in enumerate(plateaus):
+        inside = (t >= end) & (t <= stop)
+        times = t[inside]
+        for name, current in currents.items():
+            error = np.abs(current[inside] - finals[k, name])
+            out = np.nonzero(error > band)[0]
+            if len(out) == 0:
+                continue
+            i = out[-1]
+            if i + 1 >= len(times):
+                raise MeasureError(f"{name} never settles after the ramp ending at {end * 1e9:.1f} ns")
+            when = times[i] + (error[i] - band) / (error[i] - error[i + 1]) * (times[i + 1] - times[i])
+            if when > stop - quiet_s:
+                raise MeasureError(f"{name} never settles after the ramp ending at {end * 1e9:.1f} ns")
+            settle = max(settle, when - end)
+
+    own = [mean_current(t, supply - currents["compp"], stop - final_s, stop) for _, stop in plateaus]
+    return {
+        "settle_ns": settle * 1e9,
+        "full_ua": full * 1e6,
+        "compn_top_ua": finals[top, "compn"] * 1e6,
+        "compp_top_ua": finals[top, "compp"] * 1e6,
+        "compn_bottom_ua": finals[bottom, "compn"] * 1e6,
+        "compp_bottom_ua": finals[bottom, "compp"] * 1e6,
+        "idd_top_ua": own[top] * 1e6,
+        "idd_bottom_ua": own[bottom] * 1e6,
+    }
+
+
 def held_level(t, v, hold_s):
     """Largest level that v stays at or above for hold_s or longer, exact for piecewise-linear v."""
     if t[-1] - t[0] < hold_s:
@@ -418,7 +483,7 @@ NOISE_EDGE_S = 1e-9
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("bench", choices=["prbs", "prbs500", "edges", "cmsweep", "offset", "wake", "cmstep",
-                                          "stress", "noise"])
+                                          "stress", "noise", "detect"])
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
     parser.add_argument("--nodes", default="", help="stress: node names, comma-separated, groups split by ;")
     args = parser.parse_args(argv)
@@ -448,6 +513,8 @@ def main(argv=None):
                              int(prbs.CMSTEP_STOP_S * 300e6), threshold, ramps)
         elif args.bench == "noise":
             figures = jitter(folder / "noise_tran.txt", folder / "noise_total.txt", NOISE_EDGE_S)
+        elif args.bench == "detect":
+            figures = detect(folder / "detect.txt", DETECT_RAMPS, DETECT_STOP_S)
         else:
             groups = [[node for node in group.split(",") if node] for group in args.nodes.split(";")]
             if not groups or any(len(group) < 2 for group in groups):
