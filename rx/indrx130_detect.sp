@@ -24,7 +24,7 @@ xtrp rsp vbp vdd3 vdd3 sky130_fd_pr__pfet_g5v0d10v5 w=16 l=1 nf=2 ad=4.64 as=4.6
 * sense diode and its mirror
 xrpd rp rp vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16               $ short L keeps the replica drains low at CM 0.05, and the gate on rp small
 xrpm pb rp vss vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=0.5 nf=8 ad=2.9 as=2.9 pd=22.9 ps=22.9                $ 4 x, against the 60 uA source
-xblp rp vbp vdd3 vdd3 sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58               $ standing 2.5 uA in xrpd
+xblp rp vbp vdd3 vdd3 sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58               $ standing 3.5 uA in xrpd
 * remainder diode and the compensating mirror out of the N tail
 xspb pb vbp vdd3 vdd3 sky130_fd_pr__pfet_g5v0d10v5 w=48 l=1 nf=6 ad=9.28 as=9.28 pd=66.32 ps=66.32           $ 6 x 10 uA
 xpbd pb pb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16              $ 60 uA less 4 x the bleed once the P replica is off
