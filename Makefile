@@ -15,7 +15,7 @@ LAYOUTS := indrx130_input indrx130_detect
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= /opt/eda/bin/python3
 
-layout: $(LAYOUTS:%=build/layout/%.gds)
+layout: $(LAYOUTS:%=build/layout/%.gds) $(LAYOUTS:%=build/layout/%.spice)
 
 build/layout/%.gds: layout/%.tcl
 	rm -rf build/layout/$*.work
@@ -23,6 +23,12 @@ build/layout/%.gds: layout/%.tcl
 	cd build/layout/$*.work && $(MAGIC) ../../../layout/$*.tcl </dev/null >magic.log 2>&1 || { tail -20 magic.log; exit 1; }
 	test -s build/layout/$*.work/$*.gds || { tail -20 build/layout/$*.work/magic.log; echo "layout: no $*.gds"; exit 1; }
 	cp build/layout/$*.work/$*.gds $@
+
+# extracted netlist with each group of parallel fingers as one instance, for simulation speed
+build/layout/%.spice: build/layout/%.gds rx/%.sp layout/extract.tcl layout/merge_fingers.py
+	cd build/layout/$*.work && CELL=$* $(MAGIC) ../../../layout/extract.tcl </dev/null >extract.log 2>&1 || { tail -20 extract.log; exit 1; }
+	test -s build/layout/$*.work/$*.fingers.spice || { tail -20 build/layout/$*.work/extract.log; echo "layout: no $*.fingers.spice"; exit 1; }
+	$(PYTHON) layout/merge_fingers.py build/layout/$*.work/$*.fingers.spice $@ --schematic rx/$*.sp
 
 # pictures of the layouts for the docs
 pngs: layout
