@@ -19,7 +19,7 @@ Each failure met while building indrx130, with its cause and its fix. Figures ar
 - Cause: the master mirror was switched together with the branches.
 - Fix: the cascoded N master (XMNM, XMNC) stays on in power-down; iref keeps flowing through it to vss, so its pin stays at its working voltage (iref_pd_v 2.291 V at tt, wake bench) and only the branches switch. The power-down current, 20.97 uA at tt, is iref itself.
 
-### Systematic offset in the gain stage
+### Systematic offset in the gain stage (first cut; the trim is replaced below)
 - Seen: s2's balance point sat off the restoring inverter's trip, which moved the output edges apart (pulse-width distortion).
 - Cause: in the symmetrical OTA the NMOS mirror's output device (XNPD) sits at a higher Vds than its diode, so it carries more current than the pull-up it fights.
 - Fix: XNPD is 0.9 of its diode's width, which balances the two currents at the trip.
@@ -35,7 +35,33 @@ Each failure met while building indrx130, with its cause and its fix. Figures ar
 - Attempts, each the stress bench at ff_hot (`signoff sim signoff/indrx130.toml stress --corner ff_hot`, schematic), made before the CI run above: the first, whose change was not written down, 2.000 V; a thick NMOS in the buffer, 2.0015 V; a smaller down-shift NMOS, 2.0031 V; a larger follower, 1.999 V; the last two together, 2.0014 V. None reached the limit, and the circuit kept its first form.
 - Status: the row stays in `signoff/pending` with the figure of the whole CI run until the whole specification is built. The next attempts aim at the kick itself: the ratio of the buffer's gate-drain capacitance to the load on `buffered`, and the rise rate of `shifted`.
 
+### Input stage: delay grew with input amplitude
+- Seen: at ±200 and ±450 mV the first stage's outputs ran to within 20 mV of vdd3, and the stage's delay at ss_cold grew from 418 ps at ±100 mV to 1116 ps at ±450 mV (CM 0.3 V), by up to 480 ps more after a long run (block deck `benches/review/b7_input_amplitude.sp`, first cut, schematic). In the whole chain the new amplitude bench read spread_amplitude 328.8 ps at ss_cold and 329.8 ps at sf_cold against 300 ps (`signoff sim signoff/indrx130.toml amplitude --corner ss_cold --schematic`, first cut).
+- Cause: at a large input one PMOS diode load lost all its current, and the cross-coupled PMOS beside it pulled that s1 node to the rail; the P pair's NMOS mirror diodes also turned off. Recovery from there was slow and depended on how long the node had sat there.
+- Fix: the cross-coupled pair is now NMOS on its own 60 uA tail, so it only sinks a bounded current, and a 40 uA PMOS keeper holds each mirror diode on. The s1 swing is bounded at 0.28 to 0.40 V. The stage's delay at ±450 mV is now 40 to 80 ps over its ±100 mV value (block deck, ss_cold), and the chain's amplitude spread at ss_cold is 252.8 ps with the drawn blocks extracted. Five attempts at removing the rest are listed in the design review table under B7.
+
+### Input stage: mirror ratios moved with s1
+- Seen: at ss_cold the NMOS mirrors of the P pair carried 1.345 times their diode's current at 0.05 V common mode and 1.64 times at 1.2 V (R3 deck, first cut).
+- Cause: the mirror outputs sat at s1, about 1.7 V, and the diodes at their own Vgs, about 1 V.
+- Fix: a wide-swing cascode puts diode and output at the same Vds. The ratios are now 1.006 to 1.049 over five corners and three common modes (`make review`, R3 deck). Adding the cascode and the keepers first left the P pair only 0.074 V of saturation margin at fs_hot; the mirror went from 80/8 to 100/10 um and the cascode bias diode from 4/2 to 2/2, which gives 0.120 V.
+
+### Detector: compensating current lagged a common-mode ramp
+- Seen: by the detect_settle definition the first cut settled 10.56 ns after the ramp at tt (`signoff sim signoff/indrx130_detect.toml detect --corner tt --schematic`, first cut).
+- Cause: the remainder node started from zero current and was charged by 20 uA into about 64 um of mirror gate through a 15:1 mirror at L = 1 um.
+- Fix: a 5:1 remainder mirror at L = 0.5 um with a 60 uA sink, a sense mirror of four times the replica current, and narrow sense fingers. A small standing current in each sense diode keeps the N-side current out of the overlap at sf_cold. Attempts and their figures (schematic, tt / fs_hot): ratio 5 with a 60 uA sink at L = 1, 8.88 / 9.30 ns; the same at L = 0.5, 5.06 / 7.10 ns; with the standing currents, 4.11 / 5.22 ns; with 2 um sense fingers, 3.59 / 4.52 ns; final, 3.45 / 4.37 ns. Extracted, the worst corner is fs_hot at 6.31 ns (whole `signoff run signoff/indrx130_detect.toml`).
+- Still thin: the 60 uA sources' drains swing 0.8 to 1.1 V and kick the unit-diode bias lines through their gate-drain capacitance, and the remainder nodes pick up 40 to 50 fF of wiring in the layout, which adds 1.2 to 2.1 ns against the schematic.
+
+### Gain stage: the 0.9 width trim held at one level and corner
+- Seen: the NMOS mirror's output ran 2.06 to 2.58 times its diode's current with s2 at a rail, and the systematic offset referred to s1 ranged from -8.4 mV (fs_hot) to +1.8 mV (ff_hot) against the restoring inverter's trip (scratch DC sweep of the gain stage and shifter, s1 common mode 1.5 to 2.1 V, schematic).
+- Cause: the mirror output and the pull-up ran at the s2 level, the diode and the mirror feed at their own gate voltages, and only a width trim evened them at one point.
+- Fix: all four mirror paths are cascoded from two 10 uA gate lines, so outputs and diodes run at equal Vds, and the trim is gone. The systematic offset is now 0.28 to 4.6 mV over the five corners. This costs delay: tt 1.41 against 1.16 ns on the schematic, and fs_hot 1.87 against 1.63 ns with the drawn blocks extracted (`signoff sim signoff/indrx130.toml prbs --corner fs_hot`). Cascoding only the NMOS mirror gave 1.74 ns and 163 ps of pulse-width distortion at fs_hot, and other cascode widths and gate-line voltages gave 1.39 to 1.70 ns at tt with no better matching, so the version kept is the one with the best matching.
+
 ## Benches
+
+### Extracted blocks made every bench seven times slower
+- Seen: with the drawn input stage and detector extracted, prbs at tt took about 160 s against 22 s on the schematic.
+- Cause: Magic extracts every finger as its own device, 256 in the input stage and 86 in the detector, against 23 and 20 in the schematics.
+- Fix: `make layout` runs its own capacitance-only Magic extraction with the same settings as the sign-off match and merges each group of parallel fingers into one instance with m and mult set to the finger count (`layout/merge_fingers.py`). The configurations name that netlist as `extracted`, and signoff matches it against the schematic. prbs at tt then takes 30 s. Run on the same deck, the merged and the per-finger netlists gave outputs within 5 uV of each other.
 
 ### Stress bench drove iref into an unpowered supply
 - Seen: with a fixed 20 uA source from vdd3 to iref, iref sat about 2.3 V above vdd3 while vdd3 was still at 0 V, a state that no real reference on that supply can reach.
