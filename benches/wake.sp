@@ -1,4 +1,4 @@
-* indrx130 wake: power-down released, 1010 for 120 ns, then PRBS7
+* indrx130 wake: 1010 through power-down and for 120 ns after its release, then PRBS7
 .include ../rx/indrx130.sp
 .include "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 .include stim/wake300.inc
@@ -19,6 +19,7 @@ Xflop 0 out 0 0 vload vload q sky130_fd_sc_hd__dfxtp_1
 Cwire out 0 4f
 
 .save v(inp) v(inn) v(out) v(pd) v(iref) i(vvdd3) i(vvdd18)
+.save v(xrx.vbni) v(xrx.vbpi) v(xrx.vbnd) v(xrx.vbpd) v(xrx.vbng)
 .tran 20p 574n 0 50p
 
 .control
@@ -26,6 +27,6 @@ run
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-wrdata wake.txt v(inp) v(inn) v(out) v(pd) v(iref) i(vvdd3) i(vvdd18)
+wrdata wake.txt v(inp) v(inn) v(out) v(pd) v(iref) i(vvdd3) i(vvdd18) v(xrx.vbni) v(xrx.vbpi) v(xrx.vbnd) v(xrx.vbpd) v(xrx.vbng)
 .endc
 .end

@@ -277,23 +277,56 @@ def offset(up_path, down_path, tags, threshold):
     return figures
 
 
-def wake(path, bit_s, start_s, count, threshold, run=127):
-    """Wake time from pd's fall, power-down current and the iref pin in power-down."""
+def settle_time(t, v, release_s, fraction=0.05, tail_s=10e-9):
+    """Time from release_s until v stays within fraction of its step of its final value.
+
+    The final value is the mean over the last tail_s; the step runs from the value at release_s."""
+    tail = t >= t[-1] - tail_s
+    final = float(np.mean(v[tail]))
+    step = final - float(sample(t, v, release_s))
+    if abs(step) < 1e-3:
+        raise MeasureError(f"no step after release ({step * 1e3:.2f} mV)")
+    outside = np.nonzero((t > release_s) & (np.abs(v - final) > fraction * abs(step)))[0]
+    if len(outside) == 0:
+        return 0.0
+    last = outside[-1]
+    if last == len(t) - 1:
+        raise MeasureError("still outside the band at the end of the run")
+    # band edge crossed between the last sample outside and the next
+    edge = final + np.sign(v[last] - final) * fraction * abs(step)
+    crossing = t[last] + (edge - v[last]) / (v[last + 1] - v[last]) * (t[last + 1] - t[last])
+    return float(crossing - release_s)
+
+
+def wake(path, bit_s, start_s, count, threshold, run=127, lines=()):
+    """Wake time from pd's fall, power-down current, the iref pin in power-down, and each bias
+    line's settling time. Out must stay low while pd is high and the data toggle."""
     columns = ["v(inp)", "v(inn)", "v(out)", "v(pd)", "v(iref)", "i(vvdd3)", "i(vvdd18)"]
+    columns += [f"v({line})" for line in lines]
     data = read_wrdata(path, columns, start_s + (count + 0.5) * bit_s)
     t = data["scale"]
     falls = [x for x, way in zip(*crossings(t, data["v(pd)"], threshold)) if way < 0]
     if not falls:
         raise MeasureError("pd never falls")
     release = falls[0]
+    asleep = data["v(pd)"] > threshold
+    if not np.any(asleep):
+        raise MeasureError("pd is never high")
+    if np.any(data["v(out)"][asleep] > threshold):
+        first = t[asleep][int(np.argmax(data["v(out)"][asleep] > threshold))]
+        raise MeasureError(f"out is high at {first * 1e9:.3f} ns while pd is high")
     link = link_of(data, "", bit_s, start_s, count, threshold)
+    asleep_bits = link.bits[:int((release - start_s) // bit_s)]
+    if np.count_nonzero(np.diff(asleep_bits)) == 0:
+        raise MeasureError("the data do not toggle while pd is high")
     latency = link.latency_backward()
     if latency is None:
         raise MeasureError("out has no edge that follows the input")
     right = link.received(latency, 0, count)
     paired, _ = link.pair(latency)
+    first_awake = int(math.ceil((release - start_s) / bit_s))
     awake = None
-    for k in range(count - run + 1):
+    for k in range(first_awake, count - run + 1):
         if k in paired and paired[k][0] > 0 and np.all(right[k:k + run]):
             awake = k
             break
@@ -302,11 +335,18 @@ def wake(path, bit_s, start_s, count, threshold, run=127):
     down = (0.2 * release, 0.9 * release)
     supply = -(data["i(vvdd3)"] + data["i(vvdd18)"])
     iref_inside = (t > down[0]) & (t < down[1])
-    return {
+    figures = {
         "wake_ns": (start_s + awake * bit_s + link.in_offset - release) * 1e9,
         "pd_current_ua": mean_current(t, supply, *down) * 1e6,
         "iref_pd_v": float(np.mean(data["v(iref)"][iref_inside])),
     }
+    for line in lines:
+        try:
+            settle = settle_time(t, data[f"v({line})"], release)
+        except MeasureError as error:
+            raise MeasureError(f"{line}: {error}") from None
+        figures[f"wake_{line.split('.')[-1]}_ns"] = settle * 1e9
+    return figures
 
 
 def cmstep(path, bit_s, start_s, count, threshold, ramps, guard_s=10e-9, tolerance_s=100e-12):
@@ -354,11 +394,11 @@ def held_level(t, v, hold_s):
     return low
 
 
-def longest_above(t, v, level):
-    """Longest interval over which v >= level."""
+def intervals_above(t, v, level):
+    """(start, end) of each interval over which v >= level, linearly interpolated."""
     above = v >= level
     if not np.any(above):
-        return 0.0
+        return []
     i = np.nonzero(above[1:] != above[:-1])[0]
     at = t[i] + (level - v[i]) / (v[i + 1] - v[i]) * (t[i + 1] - t[i])
     starts = at[above[i + 1]]
@@ -367,15 +407,55 @@ def longest_above(t, v, level):
         starts = np.concatenate([[t[0]], starts])
     if above[-1]:
         ends = np.concatenate([ends, [t[-1]]])
-    return float(np.max(ends - starts))
+    return list(zip(starts.tolist(), ends.tolist()))
 
 
-def stress(path, groups, hold_s=100e-12):
-    """core_vmax (held hold_s or longer) and core_vpeak over every pair of nodes within a group.
+def longest_above(t, v, level):
+    """Longest interval over which v >= level."""
+    return max((end - start for start, end in intervals_above(t, v, level)), default=0.0)
 
-    A group holds the nodes of one macro's core devices; node 0 is ground."""
-    columns = sorted({f"v({node})" for group in groups for node in group if node != "0"})
-    data = read_wrdata(path, columns)
+
+def held_events(t, v, hold_s, limit):
+    """Each stretch of v held over limit for hold_s or longer: (level held, start, end).
+
+    The start and end are those of the level's own hold_s window inside the stretch."""
+    events = []
+    for start, end in intervals_above(t, v, np.nextafter(limit, np.inf)):
+        if end - start < hold_s:
+            continue
+        inside = (t >= start) & (t <= end)
+        times = np.concatenate([[start], t[inside], [end]])
+        values = np.interp(times, t, v)
+        level = held_level(times, values, hold_s)
+        window = max(intervals_above(times, values, level), key=lambda pair: pair[1] - pair[0])
+        events.append((level, window[0], window[1]))
+    return events
+
+
+def longest_true(t, flags):
+    """Longest run of true samples, out to the neighbouring false samples, so that one true sample counts."""
+    longest = 0.0
+    index = np.nonzero(flags)[0]
+    if len(index) == 0:
+        return 0.0
+    breaks = np.nonzero(np.diff(index) > 1)[0]
+    for first, last in zip(np.concatenate([[index[0]], index[breaks + 1]]),
+                           np.concatenate([index[breaks], [index[-1]]])):
+        before, after = max(first - 1, 0), min(last + 1, len(t) - 1)
+        longest = max(longest, float(t[after] - t[before]))
+    return longest
+
+
+def stress(path, groups, watches=(), hold_s=100e-12, limit=1.98, vdd3_low=None, vdd18=None):
+    """core_vmax (held hold_s or longer) and core_vpeak over every pair of nodes within a group, and
+    the longest time out is high while vdd3 is under vdd3_low with vdd18 up.
+
+    A group holds the nodes of one macro's core devices; node 0 is ground. A watch is the
+    macro's out, vdd3 and vdd18, and optionally its hold flag. Each pair held over the limit is
+    printed to stderr with the window of each held stretch, and its peak with the peak's time."""
+    columns = {f"v({node})" for group in groups for node in group if node != "0"}
+    columns |= {f"v({node})" for watch in watches for node in watch}
+    data = read_wrdata(path, sorted(columns))
     t = data["scale"]
     data["v(0)"] = np.zeros_like(t)
     held, peak, worst = 0.0, 0.0, ""
@@ -385,12 +465,38 @@ def stress(path, groups, hold_s=100e-12):
             for second in names[i + 1:]:
                 across = np.abs(data[first] - data[second])
                 level = held_level(t, across, hold_s)
-                peak = max(peak, float(np.max(across)))
+                top = int(np.argmax(across))
+                peak = max(peak, float(across[top]))
+                pair = f"{first} to {second}"
+                if level > limit:
+                    for event_level, start, end in held_events(t, across, hold_s, limit):
+                        print(f"stress: {pair} held {event_level:.4f} V from {start * 1e9:.3f} "
+                              f"to {end * 1e9:.3f} ns", file=sys.stderr)
+                    print(f"stress: {pair} peak {across[top]:.4f} V at {t[top] * 1e9:.3f} ns", file=sys.stderr)
                 if level > held:
                     held = level
-                    worst = f"{first} to {second}, peak at {t[int(np.argmax(across))] * 1e9:.3f} ns"
+                    window = max(intervals_above(t, across, level), key=lambda pair: pair[1] - pair[0])
+                    worst = f"{pair}, held from {window[0] * 1e9:.3f} to {window[1] * 1e9:.3f} ns"
     print(f"core_vmax across {worst}", file=sys.stderr)
-    return {"core_vmax": held, "core_vpeak": peak}
+    figures = {"core_vmax": held, "core_vpeak": peak}
+    if watches:
+        if vdd3_low is None or vdd18 is None:
+            raise MeasureError("the out-low check needs the vdd3 level and vdd18")
+        longest = 0.0
+        for watch in watches:
+            out, supply3, supply18 = (data[f"v({node})"] for node in watch[:3])
+            flags = (supply3 < vdd3_low) & (supply18 > 0.9 * vdd18) & (out > supply18 / 2)
+            longest = max(longest, longest_true(t, flags))
+            if len(watch) > 3:
+                flag = data[f"v({watch[3]})"]
+                times, directions = crossings(t, flag - supply18 / 2, 0.0)
+                for when, direction in zip(times, directions):
+                    if sample(t, supply18, when) < 0.9 * vdd18:
+                        continue
+                    print(f"stress: {watch[3]} {'rises' if direction > 0 else 'falls'} at {when * 1e9:.3f} ns, "
+                          f"vdd3 {sample(t, supply3, when):.3f} V", file=sys.stderr)
+        figures["out_high_vdd3_low_ns"] = longest * 1e9
+    return figures
 
 
 def jitter(tran_path, noise_path, start_s):
@@ -412,6 +518,7 @@ def jitter(tran_path, noise_path, start_s):
 
 
 NOISE_EDGE_S = 1e-9
+WAKE_LINES = ["xrx.vbni", "xrx.vbpi", "xrx.vbnd", "xrx.vbpd", "xrx.vbng"]
 
 # command line
 
@@ -421,6 +528,10 @@ def main(argv=None):
                                           "stress", "noise"])
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
     parser.add_argument("--nodes", default="", help="stress: node names, comma-separated, groups split by ;")
+    parser.add_argument("--watch", default="",
+                        help="stress: out,vdd3,vdd18[,hold] of each macro, groups split by ;")
+    parser.add_argument("--vdd3-low", type=float, default=None,
+                        help="stress: vdd3 under which out must stay low while vdd18 is up")
     args = parser.parse_args(argv)
     folder = pathlib.Path(args.dir)
     tags = list(prbs.COMMON_MODES)
@@ -440,8 +551,9 @@ def main(argv=None):
         elif args.bench == "offset":
             figures = offset(folder / "offset_up.txt", folder / "offset_down.txt", tags, threshold)
         elif args.bench == "wake":
-            count = int(round(prbs.WAKE_TOGGLE_S * 300e6)) + 127 + 2
-            figures = wake(folder / "wake.txt", 1 / 300e6, prbs.WAKE_RELEASE_S, count, threshold)
+            count = prbs.WAKE_PD_BITS + int(round(prbs.WAKE_TOGGLE_S * 300e6)) + 127 + 2
+            figures = wake(folder / "wake.txt", 1 / 300e6, prbs.WAKE_START_S, count, threshold,
+                           lines=WAKE_LINES)
         elif args.bench == "cmstep":
             ramps = [(start, stop) for start, stop, _, _ in prbs.CMSTEP_RAMPS]
             figures = cmstep(folder / "cmstep.txt", 1 / 300e6, 0.0,
@@ -452,7 +564,11 @@ def main(argv=None):
             groups = [[node for node in group.split(",") if node] for group in args.nodes.split(";")]
             if not groups or any(len(group) < 2 for group in groups):
                 raise MeasureError("stress needs groups of two or more nodes")
-            figures = stress(folder / "stress.txt", groups)
+            watches = [[node for node in watch.split(",") if node] for watch in args.watch.split(";") if watch]
+            if any(len(watch) not in (3, 4) for watch in watches):
+                raise MeasureError("a watch is out,vdd3,vdd18 with an optional hold flag")
+            figures = stress(folder / "stress.txt", groups, watches, vdd3_low=args.vdd3_low,
+                             vdd18=threshold * 2)
     except MeasureError as error:
         print(f"measure {args.bench}: {error}", file=sys.stderr)
         return 1

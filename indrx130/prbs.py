@@ -76,6 +76,8 @@ PRBS_START_S = 2e-9
 COMMON_MODES = {"cm005": 0.05, "cm120": 1.2, "cm235": 2.35}
 EDGES_PATTERN = [1, 0, 1, 0, 0, 1, 0, 0, 0, 1, 1, 0, 1, 1, 1, 0]
 WAKE_RELEASE_S = 20e-9
+WAKE_START_S = 0.0
+WAKE_PD_BITS = 6  # the data toggle from the start, through power-down, up to the release
 WAKE_TOGGLE_S = 120e-9
 CMSTEP_RAMPS = [(20e-9, 25e-9, 0.05, 2.35), (60e-9, 65e-9, 2.35, 0.05)]
 CMSTEP_STOP_S = 100e-9
@@ -142,9 +144,9 @@ def stimuli():
     bits = prbs_bits(CMSWEEP_SETTLE_BITS)[:CMSWEEP_SETTLE_BITS + CMSWEEP_BITS]
     files["cmsweep300.inc"] = "\n".join(cmsweep_macro(bits, tag) for tag in CMSWEEP)
 
-    toggle_bits = int(round((WAKE_TOGGLE_S) * 300e6))
+    toggle_bits = WAKE_PD_BITS + int(round(WAKE_TOGGLE_S * 300e6))
     wake_bits = [1 - (k % 2) for k in range(toggle_bits)] + prbs7() + [0, 1]
-    positive, negative = legs(data_wave(wake_bits, 1 / 300e6, WAKE_RELEASE_S), 1.2)
+    positive, negative = legs(data_wave(wake_bits, 1 / 300e6, WAKE_START_S), 1.2)
     files["wake300.inc"] = "\n".join([pwl_line("Vsrcp", "srcp", positive),
                                       pwl_line("Vsrcn", "srcn", negative)])
 

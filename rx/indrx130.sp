@@ -3,7 +3,7 @@
 .subckt indrx130 inp inn out pd iref vdd3 vdd18 vss
 
 * bias and power-down
-Xbias iref pd pd3 vbni vbpi vbnd vbpd vbng vdd3 vdd18 vss indrx130_bias
+Xbias iref pd pd3 hold vbni vbpi vbnd vbpd vbng vdd3 vdd18 vss indrx130_bias
 
 * complementary input stage and common-mode detector
 Xinput inp inn s1p s1n icn icp vbni vbpi vdd3 vss indrx130_input
@@ -11,7 +11,7 @@ Xdetect inp inn icn icp vbnd vbpd vdd3 vss indrx130_detect
 
 * second stage and level shifter
 Xgain s1p s1n s2 vbng vdd3 vss indrx130_gain
-Xshift s2 pd pd3 out vdd3 vdd18 vss indrx130_shift
+Xshift s2 hold pd3 out vdd3 vdd18 vss indrx130_shift
 
 * wire load estimates, until the blocks are drawn
 * Input pins run about 30 um to both the pairs and the replicas, bias lines about 60 um

@@ -1,5 +1,5 @@
 * indrx130_bias: bias lines from iref, with power-down
-.subckt indrx130_bias iref pd pd3 vbni vbpi vbnd vbpd vbng vdd3 vdd18 vss
+.subckt indrx130_bias iref pd pd3 hold vbni vbpi vbnd vbpd vbng vdd3 vdd18 vss
 
 * pd level shifter
 * pd = 0 with vdd18 off leaves both pull-downs off; the weak pull-up then sets the awake state.
@@ -15,6 +15,30 @@ XMIP1 pdb3 b vdd3 vdd3 sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.
 XMIN1 pdb3 b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half the PMOS for a mid trip
 XMIP2 pd3 pdb3 vdd3 vdd3 sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives pd3 port and eight switch gates
 XMIN2 pd3 pdb3 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half the PMOS for a mid trip
+
+* vdd3-present detector on vdd18
+* Xvref sits one PMOS drop under vdd18; Xvsense, a narrow long copy whose source is vdd3, needs
+* vdd3 about 0.4 to 0.7 V above vdd18 to carry the same sink current (2.03 to 2.71 V in a DC sweep
+* over the corners and vdd18 1.62 to 1.98 V). The two drops track in
+* process and temperature, so the threshold follows vdd18. With vdd3 absent Xvsense is off and
+* its sink holds sense at vss, so the flag reads absent on vdd18 alone. In power-down, when hold
+* is up anyway, both sinks are off.
+Xpdbp pdb pd vdd18 vdd18 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ pd inverted on vdd18, sink gates only
+Xpdbn pdb pd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xvref vref vref vdd18 vdd18 sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ wide: drop near its threshold
+Xvrefsink vref pdb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=8 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ about 2 uA
+Xvsense sense vref vdd3 vdd3 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ narrow and long: sets the offset above vdd18
+Xvsensesink sense pdb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=8 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ equal to the reference branch
+Xabsentp absent sense vdd18 vdd18 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ sense swings to vdd3, above this source
+Xabsentn absent sense vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum: sense is charged by 2 uA
+
+* hold = pd or absent, on vdd18
+Xrunp1 runmid pd vdd18 vdd18 sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ run = NOR(pd, absent)
+Xrunp2 run absent runmid vdd18 sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+Xrunn1 run pd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xrunn2 run absent vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xholdoutp hold run vdd18 vdd18 sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+Xholdoutn hold run vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * cascoded N master, always on
 * iref keeps flowing in power-down, so the pin stays at its working voltage and the master needs no wake.

@@ -190,49 +190,90 @@ def test_offset_without_crossing_fails(tmp_path):
 
 # wake
 
-def wake_file(path, bits, release_s, **out):
-    stop_s = release_s + (len(bits) + 2) * BIT
+LINE_TAU = {"xrx.vbni": 2e-9, "xrx.vbnd": 1e-9, "xrx.vbng": 3e-9}
+LINE_RAMP = {"xrx.vbpi": 8e-9, "xrx.vbpd": 4e-9}
+
+
+def wake_file(path, bits, release_s, start_s=0.0, **out):
+    """Data from start_s, pd falling at release_s; N lines rise as exponentials, P lines fall linearly."""
+    stop_s = start_s + (len(bits) + 2) * BIT
     times = synth.grid(stop_s)
     columns = {"time": times}
-    columns.update(synth.link_columns(times, bits, BIT, release_s, 1.0e-9, 1.0e-9, 1.2, **out))
+    columns.update(synth.link_columns(times, bits, BIT, start_s, 1.0e-9, 1.0e-9, 1.2, **out))
     columns["v(pd)"] = np.interp(times, [0, release_s - 50e-12, release_s + 50e-12, stop_s],
                                  [synth.VDD18, synth.VDD18, 0.0, 0.0])
     columns["v(iref)"] = np.full_like(times, 1.1)
     columns["i(vvdd3)"] = np.where(times < release_s, -21e-6, -1.5e-3)
     columns["i(vvdd18)"] = np.full_like(times, -0.1e-6)
+    after = np.clip(times - release_s, 0.0, None)
+    for line, tau in LINE_TAU.items():
+        columns[f"v({line})"] = 0.9 * (1 - np.exp(-after / tau))
+    for line, ramp in LINE_RAMP.items():
+        columns[f"v({line})"] = 3.3 - 1.1 * np.clip(after / ramp, 0.0, 1.0)
     synth.write(path, columns)
 
 
-def test_wake_after_zero_run(tmp_path, monkeypatch):
-    # out held low until 110 ns; the six bits before that are zeros, so they read right
-    bits = [1 - (k % 2) for k in range(27)] + [0] * 6 + prbs.prbs7() + [0, 1]
-    assert bits[33] == 1
-    release = 10e-9
+def toggling_bits():
+    toggles = prbs.WAKE_PD_BITS + int(round(prbs.WAKE_TOGGLE_S * 300e6))
+    return [1 - (k % 2) for k in range(toggles)] + prbs.prbs7() + [0, 1]
+
+
+def test_wake_after_zero_run(tmp_path):
+    # out held low until 110 ns after the release; the six bits before that are zeros, so they read right
+    asleep = 3
+    bits = [1 - (k % 2) for k in range(asleep + 27)] + [0] * 6 + prbs.prbs7() + [0, 1]
+    assert bits[asleep + 33] == 1
+    release = asleep * BIT
     wake_file(tmp_path / "wake.txt", bits, release, held_low_until=release + 110e-9 + 0.5e-9)
-    count = len(bits)
-    figures = measure.wake(tmp_path / "wake.txt", BIT, release, count, THRESHOLD)
+    figures = measure.wake(tmp_path / "wake.txt", BIT, 0.0, len(bits), THRESHOLD)
     assert figures["wake_ns"] == pytest.approx(110.0, abs=0.1)
 
 
 def test_wake_bench_figures(tmp_path):
-    toggles = int(round(prbs.WAKE_TOGGLE_S * 300e6))
-    bits = [1 - (k % 2) for k in range(toggles)] + prbs.prbs7() + [0, 1]
+    bits = toggling_bits()
     release = prbs.WAKE_RELEASE_S
     held = release + 40e-9
     wake_file(tmp_path / "wake.txt", bits, release, held_low_until=held)
     code, figures = run_cli("wake", tmp_path)
     assert code == 0
     first_edge = next(k for k in range(1, len(bits))
-                      if bits[k] != bits[k - 1] and release + k * BIT + 1e-9 > held and bits[k] == 1)
-    assert figures["wake_ns"] == pytest.approx(first_edge * BIT * 1e9, abs=0.1)
+                      if bits[k] != bits[k - 1] and k * BIT + 1e-9 > held and bits[k] == 1)
+    assert figures["wake_ns"] == pytest.approx(first_edge * BIT * 1e9 - release * 1e9, abs=0.1)
     assert figures["pd_current_ua"] == pytest.approx(21.1, abs=0.01)
     assert figures["iref_pd_v"] == pytest.approx(1.1, abs=1e-6)
 
 
+def test_wake_bias_lines_read_their_95_percent_time(tmp_path):
+    wake_file(tmp_path / "wake.txt", toggling_bits(), prbs.WAKE_RELEASE_S,
+              held_low_until=prbs.WAKE_RELEASE_S + 40e-9)
+    code, figures = run_cli("wake", tmp_path)
+    assert code == 0
+    # exponential: ln(20) time constants; linear fall: 95 % of the ramp
+    assert figures["wake_vbni_ns"] == pytest.approx(2.0 * np.log(20), abs=0.02)
+    assert figures["wake_vbnd_ns"] == pytest.approx(1.0 * np.log(20), abs=0.02)
+    assert figures["wake_vbng_ns"] == pytest.approx(3.0 * np.log(20), abs=0.02)
+    assert figures["wake_vbpi_ns"] == pytest.approx(7.6, abs=0.02)
+    assert figures["wake_vbpd_ns"] == pytest.approx(3.8, abs=0.02)
+
+
+def test_wake_fails_when_pd_is_ignored(tmp_path):
+    # out follows the data from the start, through power-down
+    wake_file(tmp_path / "wake.txt", toggling_bits(), prbs.WAKE_RELEASE_S)
+    code, figures = run_cli("wake", tmp_path)
+    assert code != 0 and figures == {}
+
+
+def test_wake_fails_on_data_held_through_power_down(tmp_path):
+    bits = toggling_bits()
+    bits[:prbs.WAKE_PD_BITS] = [1] * prbs.WAKE_PD_BITS
+    bits[prbs.WAKE_PD_BITS] = 0
+    wake_file(tmp_path / "wake.txt", bits, prbs.WAKE_RELEASE_S, held_low_until=prbs.WAKE_RELEASE_S + 40e-9)
+    code, figures = run_cli("wake", tmp_path)
+    assert code != 0 and figures == {}
+
+
 def test_never_waking_fails(tmp_path):
-    toggles = int(round(prbs.WAKE_TOGGLE_S * 300e6))
-    bits = [1 - (k % 2) for k in range(toggles)] + prbs.prbs7() + [0, 1]
-    wake_file(tmp_path / "wake.txt", bits, prbs.WAKE_RELEASE_S, held_low_until=1.0)
+    wake_file(tmp_path / "wake.txt", toggling_bits(), prbs.WAKE_RELEASE_S, held_low_until=1.0)
     code, figures = run_cli("wake", tmp_path)
     assert code != 0 and figures == {}
 
@@ -274,12 +315,20 @@ def test_cmstep_errors_and_settling(tmp_path):
 # stress
 
 def stress_file(path, extra_points):
-    times = np.arange(0, 5e-9, 10e-12)
+    times = np.arange(500) * 10e-12
     high = np.full_like(times, 1.98)
     for start, width, over in extra_points:
-        high = np.where((times >= start) & (times <= start + width), 1.98 + over, high)
+        inside = (times >= start - 1e-15) & (times <= start + width + 1e-15)
+        high = np.where(inside, 1.98 + over, high)
     synth.write(path, {"time": times, "v(a)": high, "v(b)": np.zeros_like(times),
                        "v(c)": np.full_like(times, 0.9)})
+
+
+def run_stress(folder, *extra):
+    env = {"SIGNOFF_VDD18": str(synth.VDD18), "PATH": "/usr/bin:/bin"}
+    result = subprocess.run([sys.executable, "-m", "indrx130.measure", "stress", "--dir", str(folder), *extra],
+                            capture_output=True, text=True, env=env, cwd=str(pytest.root))
+    return result
 
 
 def test_plateau_caught_by_core_vmax(tmp_path):
@@ -296,6 +345,36 @@ def test_spike_caught_by_core_vpeak_only(tmp_path):
     assert code == 0
     assert figures["core_vmax"] == pytest.approx(1.98, abs=1e-3)
     assert figures["core_vpeak"] == pytest.approx(2.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_plateau_and_peak_named_at_their_own_times(tmp_path, order):
+    # a 300 ps plateau 20 mV over and a 30 ps spike 200 mV over, in either order in time
+    plateau, spike = (1.0e-9, 3.0e-9)[::order]
+    stress_file(tmp_path / "stress.txt", [(plateau, 300e-12, 0.02), (spike, 30e-12, 0.2)])
+    result = run_stress(tmp_path, "--nodes", "a,b")
+    assert result.returncode == 0
+    held = [line for line in result.stderr.splitlines() if " held " in line and line.startswith("stress:")]
+    peaks = [line for line in result.stderr.splitlines() if " peak " in line]
+    assert held == [f"stress: v(a) to v(b) held 2.0000 V from {plateau * 1e9:.3f} "
+                    f"to {(plateau + 300e-12) * 1e9:.3f} ns"]
+    assert peaks == [f"stress: v(a) to v(b) peak 2.1800 V at {spike * 1e9:.3f} ns"]
+    assert f"held from {plateau * 1e9:.3f}" in result.stderr.splitlines()[-1]
+
+
+def test_every_held_stretch_listed(tmp_path):
+    stress_file(tmp_path / "stress.txt", [(1.0e-9, 200e-12, 0.03), (3.0e-9, 150e-12, 0.01)])
+    result = run_stress(tmp_path, "--nodes", "a,b")
+    held = [line for line in result.stderr.splitlines() if " held " in line and line.startswith("stress:")]
+    assert held == ["stress: v(a) to v(b) held 2.0100 V from 1.000 to 1.200 ns",
+                    "stress: v(a) to v(b) held 1.9900 V from 3.000 to 3.150 ns"]
+
+
+def test_pair_under_the_limit_not_listed(tmp_path):
+    stress_file(tmp_path / "stress.txt", [])
+    result = run_stress(tmp_path, "--nodes", "a,b,c")
+    assert result.returncode == 0
+    assert not any(line.startswith("stress: ") for line in result.stderr.splitlines())
 
 
 @pytest.mark.parametrize("nodes", ["a,b,c", "c,b,a"])
@@ -321,6 +400,47 @@ def test_stress_pairs_only_within_a_macro(tmp_path):
     assert code == 0
     assert figures["core_vmax"] == pytest.approx(1.8, abs=1e-6)
     assert figures["core_vpeak"] == pytest.approx(1.8, abs=1e-6)
+
+
+def supply_file(path, out_high):
+    """vdd18 up from 1 ns, vdd3 ramping 0 to 3.3 V over 10 to 20 ns; out high over the given (start, stop)s."""
+    times = np.arange(0, 30e-9, 10e-12)
+    vdd18 = np.interp(times, [0, 1e-9, 2e-9, 30e-9], [0, 0, synth.VDD18, synth.VDD18])
+    vdd3 = np.interp(times, [0, 10e-9, 20e-9, 30e-9], [0, 0, 3.3, 3.3])
+    out = np.zeros_like(times)
+    for start, stop in out_high:
+        out = np.where((times >= start) & (times <= stop), vdd18, out)
+    synth.write(path, {"time": times, "v(core)": vdd18 / 2, "v(out)": out, "v(vdd18)": vdd18,
+                       "v(vdd3)": vdd3})
+
+
+@pytest.mark.parametrize("windows, longest_ns", [
+    ([], 0.0),
+    ([(4e-9, 6e-9)], 2.02),                   # vdd3 at 0, vdd18 up
+    ([(12e-9, 16e-9)], 3.77),                 # vdd3 crosses 1.9 V at 15.76 ns
+    ([(4e-9, 5e-9), (12e-9, 16e-9)], 3.77),   # the longer of two
+    ([(12e-9, 16e-9), (24e-9, 25e-9)], 3.77), # vdd3 in range: not counted
+    ([(0.2e-9, 0.6e-9)], 0.0),                # vdd18 still down
+])
+def test_out_high_while_vdd3_low(tmp_path, windows, longest_ns):
+    supply_file(tmp_path / "stress.txt", windows)
+    code, figures = run_cli("stress", tmp_path, "--nodes", "core,out,vdd18,0", "--watch", "out,vdd3,vdd18",
+                            "--vdd3-low", "1.9")
+    assert code == 0
+    assert figures["out_high_vdd3_low_ns"] == pytest.approx(longest_ns, abs=0.03)
+
+
+def test_out_watch_needs_its_level(tmp_path):
+    supply_file(tmp_path / "stress.txt", [])
+    code, figures = run_cli("stress", tmp_path, "--nodes", "core,out", "--watch", "out,vdd3,vdd18")
+    assert code != 0 and figures == {}
+
+
+def test_out_watch_missing_node_fails(tmp_path):
+    supply_file(tmp_path / "stress.txt", [])
+    code, figures = run_cli("stress", tmp_path, "--nodes", "core,out", "--watch", "out,nowhere,vdd18",
+                            "--vdd3-low", "1.9")
+    assert code != 0 and figures == {}
 
 
 # noise
