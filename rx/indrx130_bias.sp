@@ -18,19 +18,21 @@ XMIN2 pd3 pdb3 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.
 
 * vdd3-present detector on vdd18
 * Xvref sits one PMOS drop under vdd18; Xvsense, a narrow long copy whose source is vdd3, needs
-* vdd3 about 0.4 to 0.7 V above vdd18 to carry the same sink current (2.03 to 2.71 V in a DC sweep
+* vdd3 about 0.4 to 0.7 V above vdd18 to carry the same sink current (2.01 to 2.68 V in a DC sweep
 * over the corners and vdd18 1.62 to 1.98 V). The two drops track in
 * process and temperature, so the threshold follows vdd18. With vdd3 absent Xvsense is off and
 * its sink holds sense at vss, so the flag reads absent on vdd18 alone. In power-down, when hold
-* is up anyway, both sinks are off.
+* is up anyway, only the two long keep sinks stay on, so that no node floats.
 Xpdbp pdb pd vdd18 vdd18 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ pd inverted on vdd18, sink gates only
 Xpdbn pdb pd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 Xvref vref vref vdd18 vdd18 sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ wide: drop near its threshold
 Xvrefsink vref pdb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=8 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ about 2 uA
-Xvsense sense vref vdd3 vdd3 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ narrow and long: sets the offset above vdd18
+Xvrefkeep vref vdd18 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ matches Xvsensekeep
+Xvsense sense vref vdd3 vdd3 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ narrow and long: sets the offset above vdd18
 Xvsensesink sense pdb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=8 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ equal to the reference branch
+Xvsensekeep sense vdd18 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ always on: sense never floats, in power-down too
 Xabsentp absent sense vdd18 vdd18 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ sense swings to vdd3, above this source
-Xabsentn absent sense vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum: sense is charged by 2 uA
+Xabsentn absent sense vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum: sense is charged by a few uA
 
 * hold = pd or absent, on vdd18
 Xrunp1 runmid pd vdd18 vdd18 sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ run = NOR(pd, absent)
