@@ -50,7 +50,8 @@ signoff: build layout
 
 test: pytest signoff
 
-# design-review runs outside CI: R1 (shift block alone) and R3 (input stage with the detector)
+# design-review runs outside CI: R1 (shift block alone), R3 (input stage with the detector) and
+# B7 (input stage alone against input amplitude)
 review:
 	benches/review/run_cases.sh
 
