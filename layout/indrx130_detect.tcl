@@ -209,7 +209,7 @@ lappend ends [row nfet 4 1 12.0 $x0 2.0 {
     {xdnb1 - - dummy}
 } {na 1.4 rsn -1.4 rn 0.3 vss -0.3} vss raised {xbln 1 1 rn vss vbn}]
 
-lappend ends [row nfet 2 0.5 19.5 $x0 1.6 {
+lappend ends [row nfet 3 0.5 19.5 $x0 1.6 {
     {xdnc0 - - dummy}
     {xrpm_0 pb vss rp} {xrpm_1 pb vss rp} {xrpm_2 pb vss rp} {xrpm_3 pb vss rp}
     {xrpd_0 rp vss rp} {xrpd_1 rp vss rp}

@@ -22,8 +22,8 @@ xrp1 rp inp rsp vdd3 sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.8 nf=2 ad=5.8 as=5.8 
 xrp2 rp inn rsp vdd3 sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.8 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16            $ matches xrp1
 xtrp rsp vbp vdd3 vdd3 sky130_fd_pr__pfet_g5v0d10v5 w=16 l=1 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16          $ tail 2 x 10 uA, same density as xtp
 * sense diode and its mirror
-xrpd rp rp vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16               $ short L keeps the replica drains low at CM 0.05, and the gate on rp small
-xrpm pb rp vss vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=0.5 nf=8 ad=2.9 as=2.9 pd=22.9 ps=22.9                $ 4 x, against the 60 uA source
+xrpd rp rp vss vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 nf=2 ad=1.74 as=1.74 pd=13.16 ps=13.16               $ 3 um fingers: density near the P pair mirror diode, so the replica drains sit 0.14 V or more above saturation at CM 0.05, fs_hot
+xrpm pb rp vss vss sky130_fd_pr__nfet_g5v0d10v5 w=24 l=0.5 nf=8 ad=4.35 as=4.35 pd=32.9 ps=32.9                $ 4 x, against the 60 uA source
 xblp rp vbp vdd3 vdd3 sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58               $ standing 3.5 uA in xrpd
 * remainder diode and the compensating mirror out of the N tail
 xspb pb vbp vdd3 vdd3 sky130_fd_pr__pfet_g5v0d10v5 w=48 l=1 nf=6 ad=9.28 as=9.28 pd=66.32 ps=66.32           $ 6 x 10 uA
