@@ -368,7 +368,9 @@ def wake(path, bit_s, start_s, count, threshold, run=127, lines=()):
 
 
 def cmstep(path, bit_s, start_s, count, threshold, ramps, guard_s=10e-9, tolerance_s=100e-12):
-    """Errors in the bits that start guard_s or more after a ramp, and the delay's settling time."""
+    """Errors in the bits that start guard_s or more after a ramp, and the delay's settling time:
+    from a ramp's end to the end of the last bit whose edge is more than tolerance_s off the
+    final delay of its own direction (that of the plateau's last edge of it)."""
     data = read_wrdata(path, ["v(inp)", "v(inn)", "v(out)"], start_s + count * bit_s)
     link = link_of(data, "", bit_s, start_s, count, threshold)
     first_ramp = int((ramps[0][0] - start_s) // bit_s)
@@ -387,12 +389,18 @@ def cmstep(path, bit_s, start_s, count, threshold, ramps, guard_s=10e-9, toleran
             raise MeasureError("a plateau is shorter than the guard time")
         errors += link.errors(latency, first, last)
         plateau = [k for k in link.in_bits if end <= start_s + k * bit_s < following]
-        final = [paired[k][0] for k in plateau[-5:] if k in paired]
-        if len(final) < 5:
+        # rising and falling edges settle to their own delays, which differ by the pulse-width
+        # distortion, so each edge is held against the final delay of its direction: that of
+        # the plateau's last edge of it (a plateau holds only five to seven edges)
+        targets = {}
+        for direction in (1, -1):
+            edges = [k for k in plateau if k in paired and paired[k][1] == direction]
+            if edges:
+                targets[direction] = paired[edges[-1]][0]
+        if len(targets) < 2:
             settle = max(settle, following - end)
             continue
-        target = float(np.median(final))
-        late = [k for k in plateau if k not in paired or abs(paired[k][0] - target) > tolerance_s]
+        late = [k for k in plateau if k not in paired or abs(paired[k][0] - targets[paired[k][1]]) > tolerance_s]
         if late:
             settle = max(settle, start_s + (late[-1] + 1) * bit_s - end)
     return {"errors": errors, "settle_ns": settle * 1e9}

@@ -1,5 +1,9 @@
 """Synthetic waveforms with stated edges, written as ngspice wrdata files."""
 
+import pathlib
+import subprocess
+import sys
+
 import numpy as np
 
 from indrx130 import prbs
@@ -85,3 +89,18 @@ def receive_file(path, bit_s, delays, bits=None, currents=None, stop_s=None, **o
         columns[f"i(vvdd18_{tag})"] = np.full_like(times, -vdd18_a)
     write(path, columns)
     return bits
+
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+
+
+def run_measure(bench, folder, *extra):
+    """Run `python3 -m indrx130.measure BENCH` on a folder: its exit code and its figures."""
+    env = {"SIGNOFF_VDD18": str(VDD18), "PATH": "/usr/bin:/bin"}
+    result = subprocess.run([sys.executable, "-m", "indrx130.measure", bench, "--dir", str(folder), *extra],
+                            capture_output=True, text=True, env=env, cwd=str(ROOT))
+    figures = {}
+    for line in result.stdout.splitlines():
+        name, _, value = line.partition(" = ")
+        figures[name] = float(value)
+    return result.returncode, figures

@@ -1,6 +1,3 @@
-import subprocess
-import sys
-
 import numpy as np
 import pytest
 
@@ -14,14 +11,7 @@ STOP = measure.DETECT_STOP_S
 
 
 def run_cli(folder):
-    env = {"SIGNOFF_VDD18": str(synth.VDD18), "PATH": "/usr/bin:/bin"}
-    result = subprocess.run([sys.executable, "-m", "indrx130.measure", "detect", "--dir", str(folder)],
-                            capture_output=True, text=True, env=env, cwd=str(pytest.root))
-    figures = {}
-    for line in result.stdout.splitlines():
-        name, _, value = line.partition(" = ")
-        figures[name] = float(value)
-    return result.returncode, figures
+    return synth.run_measure("detect", folder)
 
 
 def write_detect(path, compn, compp, stop=STOP, common=None):

@@ -13,14 +13,7 @@ THRESHOLD = synth.VDD18 / 2
 
 
 def run_cli(bench, folder, *extra):
-    env = {"SIGNOFF_VDD18": str(synth.VDD18), "PATH": "/usr/bin:/bin"}
-    result = subprocess.run([sys.executable, "-m", "indrx130.measure", bench, "--dir", str(folder), *extra],
-                            capture_output=True, text=True, env=env, cwd=str(pytest.root))
-    figures = {}
-    for line in result.stdout.splitlines():
-        name, _, value = line.partition(" = ")
-        figures[name] = float(value)
-    return result.returncode, figures
+    return synth.run_measure(bench, folder, *extra)
 
 
 def figures_of(tmp_path, delays, bit_s=BIT, name="prbs", **kwargs):
@@ -280,7 +273,10 @@ def test_never_waking_fails(tmp_path):
 
 # cmstep
 
-def test_cmstep_errors_and_settling(tmp_path):
+def cmstep_file(path, rise_s, fall_s, late_s=0.0, late_window_s=6e-9):
+    """A cmstep.txt whose rising and falling edges come rise_s and fall_s after the input,
+    late_s later still for edges within late_window_s after the first ramp ends; the times of
+    the late input edges."""
     bit_s = BIT
     count = int(prbs.CMSTEP_STOP_S * 300e6)
     bits = prbs.prbs7()[prbs.CMSTEP_FIRST_BIT:prbs.CMSTEP_FIRST_BIT + count]
@@ -288,28 +284,61 @@ def test_cmstep_errors_and_settling(tmp_path):
     times = synth.grid(stop_s)
     data = prbs.data_wave(bits, bit_s, 0.0)
     differential = synth.on_grid(data, times) * 0.1
-    # delays 1.0 ns, but 1.4 ns for edges within 6 ns after the first ramp ends
     ramp_end = prbs.CMSTEP_RAMPS[0][1]
     crossing_times, directions = synth.input_crossings(bits, bit_s, 0.0)
     level = synth.VDD18 if bits[0] else 0.0
     wave = [(0.0, level)]
     late = []
     for when, direction in zip(crossing_times, directions):
-        delay = 1.4e-9 if ramp_end <= when < ramp_end + 6e-9 else 1.0e-9
-        if delay > 1e-9:
+        delay = rise_s if direction > 0 else fall_s
+        if late_s and ramp_end <= when < ramp_end + late_window_s:
+            delay += late_s
             late.append(when)
         wave.append((when + delay - 50e-12, level))
         level = synth.VDD18 if direction > 0 else 0.0
         wave.append((when + delay + 50e-12, level))
-    assert late
-    synth.write(tmp_path / "cmstep.txt", {
+    synth.write(path, {
         "time": times, "v(inp)": 1.2 + differential / 2, "v(inn)": 1.2 - differential / 2,
         "v(out)": synth.on_grid(wave, times)})
+    return late
+
+
+def test_cmstep_errors_and_settling(tmp_path):
+    # delays 1.0 ns, but 1.4 ns for edges within 6 ns after the first ramp ends
+    late = cmstep_file(tmp_path / "cmstep.txt", 1.0e-9, 1.0e-9, late_s=0.4e-9)
+    assert late
     code, figures = run_cli("cmstep", tmp_path)
     assert code == 0
     assert figures["errors"] == 0
-    last_late_bit = int(round((late[-1] - 75e-12) / bit_s))
-    assert figures["settle_ns"] == pytest.approx(((last_late_bit + 1) * bit_s - ramp_end) * 1e9, abs=1e-3)
+    ramp_end = prbs.CMSTEP_RAMPS[0][1]
+    last_late_bit = int(round((late[-1] - 75e-12) / BIT))
+    assert figures["settle_ns"] == pytest.approx(((last_late_bit + 1) * BIT - ramp_end) * 1e9, abs=1e-3)
+
+
+@pytest.mark.parametrize("rise_s, fall_s", [(1.0e-9, 1.15e-9), (1.15e-9, 1.0e-9)])
+def test_cmstep_pulse_width_distortion_is_not_settling(tmp_path, rise_s, fall_s):
+    # steady delays 150 ps apart by edge direction, with nothing to settle
+    cmstep_file(tmp_path / "cmstep.txt", rise_s, fall_s)
+    code, figures = run_cli("cmstep", tmp_path)
+    assert code == 0
+    assert figures["errors"] == 0
+    assert figures["settle_ns"] == 0
+
+
+@pytest.mark.parametrize("rise_s, fall_s", [(1.0e-9, 1.15e-9), (1.15e-9, 1.0e-9)])
+def test_cmstep_settling_under_pulse_width_distortion(tmp_path, rise_s, fall_s):
+    late = cmstep_file(tmp_path / "cmstep.txt", rise_s, fall_s, late_s=0.4e-9)
+    code, figures = run_cli("cmstep", tmp_path)
+    assert code == 0
+    ramp_end = prbs.CMSTEP_RAMPS[0][1]
+    last_late_bit = int(round((late[-1] - 75e-12) / BIT))
+    assert figures["settle_ns"] == pytest.approx(((last_late_bit + 1) * BIT - ramp_end) * 1e9, abs=1e-3)
+
+
+def test_cmstep_missing_file_fails(tmp_path):
+    code, figures = run_cli("cmstep", tmp_path)
+    assert code != 0
+    assert not figures
 
 
 # stress
