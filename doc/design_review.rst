@@ -4,10 +4,12 @@ Design review of indrx130
 The plan was reviewed once before any circuit was designed, for ordinary operation, for limits
 and mode changes, and for its budgets; the failing cases were hand estimates from the kit's
 parameters, with nothing simulated. A second review read the plan and the specification later,
-again without simulation. This table keeps each finding, its severity, the fix carried by the
-design, and the test or run that covers it, with what that showed. Figures come from the
-schematic (no block is drawn yet). "Not run yet" means what it says: those runs belong to the
-work that closes the corners.
+again without simulation. A third review read the first cut, the whole receiver working at five
+corners on the schematic, with a few simulations of its own. Each table keeps each finding, its
+severity, the fix carried by the design, and the test or run that covers it, with what that
+showed. In the first two tables figures come from the first cut's schematic, before any block
+was drawn, unless a cell says otherwise; in the third, each figure names its run and netlist.
+"Not run yet" means what it says.
 
 Severity: *major* means a row of the specification could fail or pass wrongly; *minor* means a
 margin or a budget.
@@ -32,10 +34,12 @@ First review
        driving an NMOS follower on vdd18, a g5v0d10v5 inverter on vdd18 that finishes the high
        level, a second g5v0d10v5 inverter, then the core output stage.
      - ``benches/review/r1_shift.sp`` through ``benches/review/run_cases.sh`` (``make
-       review``), shift block alone, outside CI. The core input's high level is 1.620 V, the full
-       vdd18, at ss_cold, sf_cold, fs_hot and fs at -40 C. Delay from s2 to out, rise/fall:
-       ss_cold 0.514/0.496 ns, fs_hot 0.560/0.448 ns, sf_cold 0.407/0.498 ns, fs cold
-       0.495/0.405 ns. prbs at all five corners: see the CI run below.
+       review``), shift block alone, outside CI, rerun on this revision's shifter (hold port,
+       split buffer drives). The core input's high level is 1.620 V, the full vdd18, at
+       ss_cold, sf_cold, fs_hot and fs at -40 C. Delay from s2 to out, rise/fall: ss_cold
+       0.386/0.480 ns, fs_hot 0.426/0.418 ns, sf_cold 0.335/0.476 ns, fs cold 0.356/0.379 ns
+       (first cut: 0.514/0.496, 0.560/0.448, 0.407/0.498 and 0.495/0.405 ns). prbs at all five
+       corners: see the CI runs below.
    * - R2
      - At ff_hot vdd18 is 1.98 V, the limit, so any sustained excursion past a core rail fails
        core_stress; a 3.3 V edge into a core gate would add 50 to 90 mV.
@@ -45,8 +49,9 @@ First review
        or longer; core_vpeak is printed beside it.
      - Measurement cases ``test_plateau_caught_by_core_vmax`` and
        ``test_spike_caught_by_core_vpeak_only`` pass. Stress bench: tt core_vmax 1.851 V,
-       core_vpeak 2.139 V; ff_hot core_vmax 2.035 V in the whole CI run, over the limit after five
-       recorded attempts (``doc/failures.md``), so ``core_stress`` is pending.
+       core_vpeak 2.139 V; ff_hot core_vmax 2.035 V in the first cut's CI run, over the limit; its cause was
+       another event than the one the first cut's attempts aimed at (B1 and B2 below), and
+       ``core_stress`` is pending.
    * - R3
      - The 0.05 V headroom was put on the wrong skewed corner: in this kit fs is the slow NMOS,
        fast PMOS case, where the P pair's N loads have about -0.05 V of margin at 100 C.
@@ -54,10 +59,14 @@ First review
      - Skewed corners fs_hot and sf_cold; P pair and P replica wells on vdd3; 0.1 V saturation
        margin asked of every pair device.
      - ``benches/review/r3_input_headroom.sp``, input stage with detector, legs 0.0/0.1,
-       1.15/1.25 and 2.3/2.4 V, outside CI. Smallest Vds - Vdsat of a pair device: fs_hot 0.134 V
-       (P pair at 0.05 V), sf_cold 0.147 V (N pair at 2.35 V), ss_cold 0.288 V (N pair at
-       2.35 V). Pair gm 1.89 to 2.64 mS and first-stage gain A1 2.27 to 6.96 over the three
-       cases. prbs at fs_hot: see the CI run below.
+       1.15/1.25 and 2.3/2.4 V, outside CI, rerun on this revision (``make review``, schematic).
+       Smallest Vds - Vdsat of an input pair device: fs_hot 0.125 V (P pair at 0.05 V), sf_cold
+       0.128 V (N pair at 2.35 V), ss_cold 0.277 V (N pair at 2.35 V); of a replica: fs_hot
+       0.139 V (P replica at 0.05 V, which read 0.090 V before its sense diode was widened,
+       ``doc/failures.md``). Input mirror ratios 1.006 to 1.049 (B4). Pair gm 1.75 to 2.63 mS
+       and first-stage gain at balance 2.31 to 3.92 over five corners and the three cases. First
+       cut: 0.134, 0.147 and 0.288 V, gm 1.89 to 2.64 mS, A1 2.27 to 6.96. prbs at fs_hot: see
+       the CI runs below.
    * - R4
      - A spread of the mean of tPLH and tPHL reads 0 ps for tPLH +200 ps and tPHL -200 ps.
      - major
@@ -139,11 +148,195 @@ Second review
        rows ``receive_cmsweep`` (no error) and ``delay_cmsweep`` (2.2 ns) at every corner. The model, not built yet, must place its common-mode points as densely across the crossover; that rule stands in its pending row.
      - At tt, 0 errors and tpd_max 1.190 ns. At every corner: see the CI run below.
 
-Corner results of the whole CI run
-----------------------------------
+Review of the first cut
+-----------------------
 
-The rows named "see the CI run below" above, from the whole CI run of ``make test``, schematic,
-at the five corners of the locked limits (figures as the benches print them).
+Each repair is at its cause; "CI run" is the whole CI run of ``make test`` of this revision,
+with the input stage and the detector drawn and extracted (capacitance only) and the other
+blocks on the schematic, whose figures are in the corner table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 6 25 42
+
+   * - ID
+     - Failing case
+     - Severity
+     - What was done
+     - Test or run, and what it showed
+   * - B1
+     - core_stress came mainly from vdd3 collapsing under a live vdd18, and out went high and
+       stayed high once vdd3 was gone; pd rising and vdd3 ramping also passed the limit.
+     - major
+     - A vdd3-present flag made on vdd18 alone, joined with pd into ``hold``
+       (``indrx130_bias``). While hold is up the down-shift stage's pull-ups lose their supply,
+       shifted is held low, Xholdp holds buffered high and out low, and a make-before-break
+       sequencer opens the buffer's pull-down only after Xholdp is on. buffered has separate
+       pull-up and pull-down drives.
+     - out_low_unpowered (own row, out above vdd18/2 while vdd3 is under 1.9 V): 0 ns at all five corners, and 0 ns in stress_mix.
+       core_stress at ff_hot: 1.99275 V (tt 1.814 V; 1.651 to 1.653 V at the 1.62 V corners), and stress_mix (vdd3 3.0 V, vdd18 1.98 V) 1.9912 V, still
+       over 1.98 V: what is left comes at each rise of buffered and at the hold changes. Three
+       recorded attempts at that cause (``doc/failures.md``) did not close it; the best, a
+       charge-cancelling NMOS on buffered, gave 1.98899 V and slowed the data path, so it was not
+       kept. Both rows stay pending.
+   * - B2
+     - The stress figure named the instant of the worst pair's peak, not the held level.
+     - major
+     - The measurement prints every pair whose held level passes the limit, with the start and
+       end of its held window, and the peak apart.
+     - ``test_plateau_and_peak_named_at_their_own_times`` (both orders),
+       ``test_every_held_stretch_listed`` and ``test_pair_under_the_limit_not_listed`` pass.
+   * - B3
+     - The wake bench passed a macro whose power-down did nothing (pd disconnected: wake 3.42 ns,
+       1060 uA in power-down, row met).
+     - major
+     - The wake measure fails unless out stays low while pd is high; the data toggle through
+       power-down; the own row pd_current (25 uA, both supplies, iref included); each bias
+       line's time to 95 % is printed (R12).
+     - ``test_wake_fails_when_pd_is_ignored``, ``test_wake_fails_on_data_held_through_power_down``
+       and ``test_wake_bias_lines_read_their_95_percent_time`` pass. CI run: wake 6.75 to 10.09 ns (limit 100 ns), pd_current 21.49 to 23.86 uA (limit 25 uA), out low through every power-down; the slowest line to 95 % is vbpi, 5.10 to 12.62 ns (ff_hot).
+   * - B4
+     - Mirror outputs at another Vds than their diodes: the input stage's P-path mirrors carried
+       1.345 to 1.64 times their diode's current at ss_cold; the gain stage's 0.9 width trim held
+       at one level and corner.
+     - major
+     - Input stage: wide-swing cascoded NMOS mirrors, diode and output at the same Vds, and the
+       mirror 100/10 um for the P pair's headroom. Gain stage: all four mirror paths cascoded
+       from two 10 uA gate lines; the trim is gone.
+     - Input mirror ratios 1.006 to 1.049 over five corners and three common modes (R3 deck,
+       ``make review``, schematic). Gain stage systematic offset 0.28 to 4.6 mV over five
+       corners (scratch DC sweep, schematic). The cascodes cost delay: fs_hot 1.87 against
+       1.63 ns (``doc/failures.md``). Spread and pwd at five corners: CI run.
+   * - B5
+     - Finger counts that could not be drawn common-centroid, replicas that were no slice of
+       their pair.
+     - major
+     - Every pair re-fingered from one unit with even counts (input stage: N pair 20 x 2.4 um,
+       P pair 20 x 10 um; detector: replicas as fingers of their pair's own width); both blocks
+       drawn common-centroid with a dummy at each end (``layout/``).
+     - ``drc``, ``lvs`` and ``pex`` pass in both block configurations (CI run); the schematics
+       that LVS matches are the ones the whole macro simulates, so the extracted figures differ
+       from the schematic by parasitics only. The planted layout fault (a pair's drains swapped)
+       is caught by ``lvs``.
+   * - B6
+     - The detector's compensating current settled 10.1 to 11.0 ns after a 5 ns common-mode
+       ramp, against 7 ns.
+     - major
+     - A 5:1 remainder mirror at L = 0.5 um with a 60 uA sink, a sense mirror of four times the
+       replica current, narrow sense fingers, and a small standing current in each sense diode;
+       mid-range current and current budget kept.
+     - detect_settle on the drawn detector: 5.19 to 6.31 ns at the five corners, worst fs_hot (CI run, ``signoff run signoff/indrx130_detect.toml``). Schematic, tt / fs_hot: 3.45 / 4.37 ns
+       (``doc/failures.md``). cmstep at five corners: CI run. The planted fault (the P remainder
+       mirror at a long L) is caught by detect_settle.
+   * - B7
+     - Delay grew with input amplitude: at ±450 mV a PMOS load lost all its current and the
+       cross-coupled PMOS pulled s1 to vdd3; the input stage's delay at ss_cold grew from 418 to
+       1116 ps (CM 0.3 V).
+     - major
+     - The cross-coupled pair is NMOS on its own 60 uA tail, so it only sinks a bounded current,
+       and a 40 uA PMOS keeper holds each mirror diode on: the s1 swing is bounded, 0.19 to
+       0.40 V at ss_cold over the three amplitudes (block deck below).
+     - Amplitude bench (±100, ±200, ±450 mV, three common modes each) with the own rows
+       receive_amplitude, delay_amplitude and spread_amplitude at five corners: 0 errors, delay at most 1.809 ns (fs_hot), spread at most 269.9 ps (sf_cold), all met (CI run). The
+       stage alone still grows 44 to 66 ps from ±100 to ±450 mV at ss_cold (474 to 540 ps at CM
+       0.3 V, 320 to 365 ps at 1.2 V, 209 to 253 ps at 2.1 V; ``benches/review/b7_input_amplitude.sp``,
+       schematic), as the swing grows from 0.20 to 0.33 V and the starved load slows. Recorded
+       attempts, same deck, scratch copies of the stage, none kept: (1) cross-coupled pair and
+       its tail halved: 417 to 493, 282 to 328, 156 to 192 ps, growth 36 to 76 ps, and less
+       first-stage gain; (2) its tail cut to a leak: 417 to 501, 287 to 340, 157 to 205 ps,
+       growth 48 to 84 ps; (3) keepers 60 uA: 439 to 490, 300 to 339, 206 to 266 ps, growth 39
+       to 59 ps. With ideal tail currents in place of both tail devices (a diagnostic, not a
+       design) the growth stays 43 to 58 ps, so the tail nodes' capacitance is not its cause.
+       ``amplitude_growth`` stays pending.
+
+Corner results of the whole CI run, drawn blocks extracted
+---------------------------------------------------------
+
+From the whole CI run of ``make test`` of this revision (``.ci/run`` on a clean clone, empty
+HOME), with the input stage and the detector as their extracted netlists (capacitance only)
+and the bias, gain and shift blocks on the schematic, at the five corners of the locked limits.
+The last column comes from the block configurations, each on its extracted block alone.
+cmstep's settle figure was re-measured on the same run's waveforms after the measurement fix in
+``doc/failures.md`` (the run itself printed 28.33 ns at ss_cold and sf_cold, the pulse-width
+distortion read as settling).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - prbs errors / tpd_max, ns / spread, ps / pwd, ps
+     - prbs500 errors / tpd_max, ns
+     - cmsweep errors / tpd_max, ns
+     - amplitude errors / tpd_max, ns / spread, ps
+     - cmstep errors / settle, ns
+     - wake, ns / pd current, uA
+     - core_vmax, V
+     - rj, ps
+     - input_gain a1_cm120 / detect_settle, ns
+   * - tt
+     - 0 / 1.554 / 158.7 / 50.7
+     - 0 / 1.549
+     - 0 / 1.597
+     - 0 / 1.632 / 161.8
+     - 0 / 0
+     - 10.09 / 22.65
+     - 1.814
+     - 0.996
+     - 3.24 / 5.52
+   * - ss_cold
+     - 0 / 1.534 / 217.3 / 111.2
+     - 0 / 1.536
+     - 0 / 1.560
+     - 0 / 1.608 / 254.4
+     - 0 / 0
+     - 10.09 / 21.59
+     - 1.653
+     - 0.870
+     - 3.55 / 5.19
+   * - ff_hot
+     - 0 / 1.658 / 33.4 / 4.6
+     - 0 / 1.656
+     - 0 / 1.711
+     - 0 / 1.694 / 49.9
+     - 0 / 0
+     - 10.09 / 23.86
+     - 1.993 (over 1.98)
+     - 1.206
+     - 2.86 / 5.73
+   * - fs_hot
+     - 0 / 1.765 / 228.1 / 26.2
+     - 0 / 1.763
+     - 0 / 1.795
+     - 0 / 1.809 / 245.7
+     - 0 / 0
+     - 10.09 / 21.49
+     - 1.651
+     - 1.216
+     - 2.76 / 6.31
+   * - sf_cold
+     - 0 / 1.515 / 220.9 / 144.0
+     - 0 / 1.510
+     - 0 / 1.548
+     - 0 / 1.603 / 269.9
+     - 0 / 0
+     - 6.75 / 22.31
+     - 1.652
+     - 0.843
+     - 3.59 / 5.58
+
+pwd_mismatch at tt: 29.5 to 177.9 ps over the 10 samples (limit 250 ps). Offset sigma over 30
+samples at tt: 4.22, 3.53 and 3.28 mV at 0.05, 1.2 and 2.35 V common mode (limit 8 mV). Supply
+current at tt 1.858 mA (limit 2.5 mA). stress_mix at ff_hot: core_vmax 1.9912 V. Wake is read in
+whole bits of 3.33 ns, so 10.09 ns and 6.75 ns are one bit apart. Against the first cut the delay
+grew by 0.31 to 0.45 ns, mostly from the gain stage's cascodes (``doc/failures.md``), and stays
+0.39 ns or more under its 2.2 ns limit.
+
+Corner results of the first cut's CI run
+---------------------------------------
+
+The rows named "see the CI run below" in the first two tables, from the first cut's whole CI
+run of ``make test``, schematic, at the five corners of the locked limits (figures as the
+benches print them).
 
 .. list-table::
    :header-rows: 1
@@ -208,8 +401,91 @@ wake and settle are read in whole bits (3.33 ns at 300 Mb/s): 3.42 ns means that
 ramp's end, inside the 7 ns budget. In power-down the macro draws 20.6 to 21.4 uA over the
 corners, iref itself.
 
-Run budget (R8)
----------------
+Run budget of the whole CI run, drawn blocks extracted (R8)
+-----------------------------------------------------------
+
+CPU minutes of each bench in the whole CI run of ``make test`` of this revision on 8 cores, as
+in the first cut's table below: each figure is the time from a run's deck to its log in its run
+folder, one ngspice thread a run. The whole CI run took 14.3 minutes of wall time, inside the
+30 minutes asked, and 81.2 CPU minutes of user time (``time .ci/run``); the benches below take
+about 80.4 of them, the layout, extraction, DRC, LVS and pytest the rest.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Runs
+     - Budget, CPU min
+     - Measured, CPU min
+     - Longest run, s
+   * - prbs
+     - 5
+     - 12
+     - 6.3
+     - 82
+   * - prbs500
+     - 5
+     - 8
+     - 4.6
+     - 60
+   * - edges
+     - 10
+     - 4
+     - 3.8
+     - 35
+   * - offset (transient ramps)
+     - 30
+     - 4
+     - 5.4
+     - 12
+   * - cmstep, wake, stress, noise
+     - 20
+     - 10
+     - 14.4 (stress 11.6)
+     - 143
+   * - stress_mix (added for B1, not in the plan)
+     - 1
+     - none
+     - 2.1
+     - 127
+   * - cmsweep (added for S1, not in the plan)
+     - 5
+     - none
+     - 15.8
+     - 205
+   * - amplitude (added for B7, not in the plan)
+     - 5
+     - none
+     - 27.9
+     - 368
+   * - block rows input_gain and detect_settle
+     - 10
+     - none
+     - 0.1
+     - 1
+   * - faults (one planted in each block configuration)
+     - 2
+     - 10
+     - 0.3 (lvs, and detect_settle at five corners)
+     - 15
+   * - DRC, LVS and extraction of two blocks
+     - 2
+     - 4
+     - 0.3 (signoff's own checks, wall time)
+     - 7
+   * - model bench
+     - 5
+     - 8
+     - not built
+     -
+
+The items of the plan built so far take 35.1 CPU minutes against the 52 it gave them; the items
+added since (cmsweep, amplitude, stress_mix, the block rows) take 45.8 more, so the whole is
+about 81 CPU minutes against the plan's 60, with the model bench still to come. The amplitude bench, 45 PRBS7 runs of
+127 bits in five decks, is the largest item. The run with 2 workers has not been made.
+
+Run budget of the first cut (R8)
+--------------------------------
 
 CPU minutes of each bench in the whole CI run of ``make test`` on 8 cores, schematic, against
 the plan's run budget. The report of ``signoff run`` gives only the spec check's total, 351 s of

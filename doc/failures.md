@@ -29,16 +29,22 @@ Each failure met while building indrx130, with its cause and its fix. Figures ar
 - Cause: the thick PMOS's drive at 1.62 V and -40 C.
 - Fix: an NMOS follower (Xfollow) driven by an in-phase copy of the restored signal on vdd3 lifts the shifted node to about 1.4 V on the full vdd3 gate swing, and the thick PMOS only finishes the high level. The design review's R1 run then gives 0.41 to 0.56 ns from s2 to out over ss_cold, fs_hot, sf_cold and the fs cold crossing (`benches/review/run_cases.sh`, shift block alone, schematic).
 
-### core_stress at ff_hot: 2.035 V against 1.98 V (still pending)
-- Seen: at ff_hot vdd18 is 1.98 V, the limit itself, so any excursion of a core device's terminal past a core rail that lasts 100 ps fails the row. In the whole CI run the stress bench reads core_vmax 2.035 V at ff_hot, between `buffered` and pd of the macro whose vdd18 rises first, at 339.8 ns: as `shifted` rises with data, its coupling through the buffer's gate-drain capacitance lifts `buffered` from 1.98 V to a peak of 2.26 V (core_vpeak) for about 100 ps, before the buffer's thick NMOS pulls it down. At tt the bench reads 1.851 V.
-- Cause: `buffered` carries only two small core gates, so the thick buffer's own gate-drain capacitance dominates it, and `shifted` rises fast on the follower's full vdd3 gate drive.
-- Attempts, each the stress bench at ff_hot (`signoff sim signoff/indrx130.toml stress --corner ff_hot`, schematic), made before the CI run above: the first, whose change was not written down, 2.000 V; a thick NMOS in the buffer, 2.0015 V; a smaller down-shift NMOS, 2.0031 V; a larger follower, 1.999 V; the last two together, 2.0014 V. None reached the limit, and the circuit kept its first form.
-- Status: the row stays in `signoff/pending` with the figure of the whole CI run until the whole specification is built. The next attempts aim at the kick itself: the ratio of the buffer's gate-drain capacitance to the load on `buffered`, and the rise rate of `shifted`.
+### core_stress at ff_hot: out rose with vdd3 gone, and buffered overshot (still pending)
+- Seen, first cut: at ff_hot vdd18 is 1.98 V, the limit itself, so any excursion of a core device's terminal past a core rail that lasts 100 ps fails the row. The first cut's whole CI run read core_vmax 2.035 V, and the design review traced it to vdd3 collapsing under a live vdd18: at 391.0 ns, with vdd3 at 1.62 V, the restoring inverter tripped, shifted rose slowly and buffered was held at 2.035 V for 100 ps, then out rose to 1.98 V and stayed high with vdd3 at 0. pd rising (2.018 V), vdd3 ramping up under vdd18 (1.999 V) and each data edge (2.0015 V) also passed the limit.
+- Why the first note was wrong: the stress figure named the instant of the worst pair's peak (a data edge at 339.8 ns) and not where its held level was, so the first cut's note blamed the data edge alone and its five sizing attempts (a thick buffer NMOS, a smaller down-shift NMOS, a larger follower and two others) aimed at that. They are not counted against the cause below. The measurement now prints every pair whose held level passes the limit, with its held window and its peak apart (design review B2).
+- Fix of the cause: a vdd3-present flag made on vdd18 alone (`indrx130_bias`, Xvref and Xvsense: absent unless vdd3 is about 0.4 to 0.7 V above vdd18, a threshold that follows vdd18) is joined with pd into `hold`. While hold is up the down-shift stage's pull-up supply is off, Xshiftoff keeps shifted low, Xholdp holds buffered high and out low, and a make-before-break sequencer opens the buffer's pull-down (Xenable) only after Xholdp is on and closes it before Xholdp lets go. buffered has separate pull-up and pull-down drives. With it the vdd3 collapse, pd rise and vdd3 ramp events are gone, out_low_unpowered reads 0 ns at every corner, and core_vmax at ff_hot is 1.9928 V, stress_mix 1.9912 V (the whole CI run of `make test`, drawn blocks extracted, and the same in single runs of `signoff sim signoff/indrx130.toml stress --corner ff_hot`).
+- Still over the limit: at each rise of buffered, inphase (a 3.6 V swing, through Xbuffern's channel charge and gate-drain capacitance) and shifted (through Xbufferp's) fall together while the pull-down turns off, and buffered dips under vss for about 100 ps while out is still high, so the pairs buffered to out and buffered to vdd18 hold just over 1.98 V (in the CI run, 1.99275 V across buffered and vdd18 of the second macro at 380.2 ns, and 1.9925 V across buffered and out of the first at 80.2 ns; the dip's peak reaches about -0.18 V). Other events near the limit come at the hold changes: pd rising at 250.4 ns (about 1.984 V), buffered to vss 0.7 ns after hold falls at 300.49 ns (1.9889 V), and the vdd3 ramp's hold edge of the second macro at 63.4 ns (1.9846 V). At ff_hot any overshoot that settles exponentially leaves a few uV above 1.98 V after 100 ps, so the row needs none at all.
+- Before these three, thirteen scratch attempts were run on the shifter with the hold port (a core keeper from out, pull-downs gated from inphase in several forms, a latch on buffered, the series order of the pull-down stack, Xholdp 4 um wide, the shift pull-ups off in hold). Their figures and changes were not kept, so none of them counts as a recorded attempt.
+- Attempts at the data-edge cause, each the stress bench at ff_hot with the drawn blocks extracted (`signoff sim signoff/indrx130.toml stress --corner ff_hot --out build/w/NAME`):
+  1. A second pull-down NMOS gated by shifted, 1 um, into the foot: core_vmax 2.0075 V, and out_low_unpowered broke (0.39 ns). Not kept.
+  2. A charge-cancelling NMOS on buffered, gate on restored (which moves opposite to inphase), drain and source both on buffered. In scratch runs of the stress bench whose decks were not kept, widths 0.42, 0.5, 1 and 2 um gave 1.9802, 1.9803, 1.9806 and 1.9815 V, and a gate delayed by an inverter 1.9933 V. At 0.5 um, half of Xbuffern, the whole run read core_vmax 1.98899 V and stress_mix 1.99013 V: the data-edge events were gone and those at the hold changes were left. It slowed the data path: prbs at ss_cold 1.5604 against 1.5337 ns, pulse-width distortion 132.9 against 111.2 ps; at tt 1.5629 against 1.5535 ns (`signoff sim signoff/indrx130.toml prbs --corner ss_cold`, and tt, drawn blocks extracted). Since it did not close the row and the repair may not slow the data path, it was not kept.
+  3. The same with a PMOS of 0.5 or 1 um on buffered gated by releaseb, to cancel Xholdp's gate edge at the hold changes: 1.98901 and 1.98904 V, stress_mix 1.99006 and 1.9900 V: no change, so the event 0.7 ns after hold falls is not Xholdp's gate kick. Not kept.
+- Status: the row and core_stress_mix stay in `signoff/pending` with the figure of the circuit as it stands until the whole specification is built. The cause of the events at the hold changes is not found yet.
 
 ### Input stage: delay grew with input amplitude
 - Seen: at ±200 and ±450 mV the first stage's outputs ran to within 20 mV of vdd3, and the stage's delay at ss_cold grew from 418 ps at ±100 mV to 1116 ps at ±450 mV (CM 0.3 V), by up to 480 ps more after a long run (block deck `benches/review/b7_input_amplitude.sp`, first cut, schematic). In the whole chain the new amplitude bench read spread_amplitude 328.8 ps at ss_cold and 329.8 ps at sf_cold against 300 ps (`signoff sim signoff/indrx130.toml amplitude --corner ss_cold --schematic`, first cut).
 - Cause: at a large input one PMOS diode load lost all its current, and the cross-coupled PMOS beside it pulled that s1 node to the rail; the P pair's NMOS mirror diodes also turned off. Recovery from there was slow and depended on how long the node had sat there.
-- Fix: the cross-coupled pair is now NMOS on its own 60 uA tail, so it only sinks a bounded current, and a 40 uA PMOS keeper holds each mirror diode on. The s1 swing is bounded at 0.28 to 0.40 V. The stage's delay at ±450 mV is now 40 to 80 ps over its ±100 mV value (block deck, ss_cold), and the chain's amplitude spread at ss_cold is 252.8 ps with the drawn blocks extracted. Five attempts at removing the rest are listed in the design review table under B7.
+- Fix: the cross-coupled pair is now NMOS on its own 60 uA tail, so it only sinks a bounded current, and a 40 uA PMOS keeper holds each mirror diode on. The s1 swing is bounded at 0.19 to 0.40 V at ss_cold over the three amplitudes (block deck). The stage's delay at ±450 mV is now 44 to 66 ps over its ±100 mV value (block deck, ss_cold, schematic), and the chain's amplitude spread at ss_cold is 252.8 ps with the drawn blocks extracted. Three recorded attempts at removing the rest, none kept, are listed in the design review table under B7; earlier scratch attempts kept figures but not their changes, so they are not counted.
 
 ### Input stage: mirror ratios moved with s1
 - Seen: at ss_cold the NMOS mirrors of the P pair carried 1.345 times their diode's current at 0.05 V common mode and 1.64 times at 1.2 V (R3 deck, first cut).
@@ -50,6 +56,11 @@ Each failure met while building indrx130, with its cause and its fix. Figures ar
 - Cause: the remainder node started from zero current and was charged by 20 uA into about 64 um of mirror gate through a 15:1 mirror at L = 1 um.
 - Fix: a 5:1 remainder mirror at L = 0.5 um with a 60 uA sink, a sense mirror of four times the replica current, and narrow sense fingers. A small standing current in each sense diode keeps the N-side current out of the overlap at sf_cold. Attempts and their figures (schematic, tt / fs_hot): ratio 5 with a 60 uA sink at L = 1, 8.88 / 9.30 ns; the same at L = 0.5, 5.06 / 7.10 ns; with the standing currents, 4.11 / 5.22 ns; with 2 um sense fingers, 3.59 / 4.52 ns; final, 3.45 / 4.37 ns. Extracted, the worst corner is fs_hot at 6.31 ns (whole `signoff run signoff/indrx130_detect.toml`).
 - Still thin: the 60 uA sources' drains swing 0.8 to 1.1 V and kick the unit-diode bias lines through their gate-drain capacitance, and the remainder nodes pick up 40 to 50 fF of wiring in the layout, which adds 1.2 to 2.1 ns against the schematic.
+
+### Detector: P replica drain under the 0.1 V margin at fs_hot
+- Seen: rerunning the R3 headroom deck on the drawn detector's schematic, the P replica xrp2 had 0.090 V of Vds - Vdsat at 0.05 V common mode, fs_hot, under the 0.1 V asked of every pair device; the P input pair beside it had 0.125 V (`make review`, schematic).
+- Cause: the replicas' drains sit on the sense diode xrpd, which ran at 5.9 uA/um (20 uA and the standing 3.5 uA in 4 um of 2 um fingers) against 2.4 uA/um in the P pair's mirror diodes, so its Vgs, and the replica's drain, stood higher.
+- Fix: xrpd and its 4:1 mirror xrpm in 3 um fingers (6 and 24 um, the same finger counts), drawn in the same row. The replica now has 0.139 V; detect_settle on the extracted detector is 5.19 to 6.65 ns at the five corners, worst fs_hot, against 6.31 ns before (`signoff run signoff/indrx130_detect.toml`). 4 um fingers (8 and 32 um) gave 0.170 V but 5.00 against 4.37 ns of detect_settle at fs_hot on the schematic, too close to the 7 ns limit once extracted, so the smaller step was taken.
 
 ### Gain stage: the 0.9 width trim held at one level and corner
 - Seen: the NMOS mirror's output ran 2.06 to 2.58 times its diode's current with s2 at a rail, and the systematic offset referred to s1 ranged from -8.4 mV (fs_hot) to +1.8 mV (ff_hot) against the restoring inverter's trip (scratch DC sweep of the gain stage and shifter, s1 common mode 1.5 to 2.1 V, schematic).
@@ -80,3 +91,14 @@ Each failure met while building indrx130, with its cause and its fix. Figures ar
 ### Offset bench took 42 CPU minutes
 - Seen: the whole CI run spent 41.8 CPU minutes on the 30 offset samples, against 4 in the plan's run budget; each sample swept 801 points a direction in 0.25 mV steps, and in signoff's ngspice set-up each point took about 22 Newton iterations.
 - Fix: each direction now runs a coarse sweep in 2 mV steps over ±100 mV at the source, then a fine sweep in 0.25 mV steps only across the three macros' crossings, 4 mV to spare each side. The 30 samples take 8.1 CPU minutes (`signoff sim signoff/indrx130.toml offset --corner tt`), and the three sigmas are unchanged to the last digit: 5.016, 3.515 and 3.221 mV.
+
+### Offset bench: every DC point needed gmin stepping
+- Seen: with the cascoded input mirrors, each point of the offset bench's DC sweeps needed dynamic gmin stepping in signoff's ngspice set-up, and one mismatch sample took 230 to 700 s (30 samples 150 to 240 CPU minutes, against 4 in the plan's run budget; eight samples were run before the run was stopped). `.option gminsteps=1` with the coarse and fine sweeps still took 286 s a sample.
+- Cause: the set-up runs ngspice in its HSPICE compatibility mode (`ngbehavior=hsa`), in which the loop of each mirror diode through its cascode (xd1's gate on dp1, the drain of its cascode xcd1, and the same for xd2 and xcd2 in `indrx130_input`) does not converge from the previous point; without that mode only the first operating point steps. A small deck of the bias block and the input stage alone, 11 points, stepped at all 11; removing those cascodes, the diodes or the cascode bias device gave none, and no option tried (abstol, gmin, rshunt, reltol, vntol, itl2, noopiter) helped.
+- Fix: the bench ramps the differential input in a transient, 4 us a direction over ±50 mV at the pins, from one operating point; the second direction re-reads the netlist with the ramp reversed. At mismatch sample 1, tt, the two methods agree within the DC sweep's 0.125 mV step: -9.64, -3.56 and 1.95 mV against -9.69, -3.56 and 1.94 mV. The 30 samples take 5.0 CPU minutes (`signoff sim signoff/indrx130.toml offset --corner tt`, drawn blocks extracted), and the sigmas read 4.22, 3.53 and 3.28 mV. The printed hysteresis now holds the ramp's lag, about 50 uV each way, which cancels in the offset.
+
+### cmstep read pulse-width distortion as slow settling
+- Seen: in the whole CI run with the drawn blocks extracted, cmstep printed settle_ns 28.33 ns at ss_cold and sf_cold, the whole plateau, against 0 at the other corners, with no error.
+- Cause: the measurement held every edge on a plateau against one final delay, the median of the plateau's last five edges of both directions. At ss_cold and sf_cold the rising and falling delays differ by 111 and 144 ps (prbs pwd), more than the 100 ps tolerance, so every edge of one direction read as unsettled.
+- Fix: each edge is held against the final delay of its own direction, the delay of the plateau's last edge of that direction. The pytest cases `test_cmstep_pulse_width_distortion_is_not_settling` and `test_cmstep_settling_under_pulse_width_distortion` (rise 150 ps faster than fall, and the reverse) fail on the old measurement and pass on the new. Re-measured on the same CI run's waveforms, settle_ns is 0 at all five corners: every edge after a ramp, the first of them 1.7 and 5 ns after the two ramps end, is within 100 ps of its final delay.
+

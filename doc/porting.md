@@ -16,3 +16,18 @@ indrx130 starts from the receiver of "Design of LVDS Transceiver for Network Com
 ## Port changes against the plan
 
 The plan's bias block had one N and one P line plus their cascode lines for every block. The block has instead one line a consumer (vbni and vbpi for the input stage, vbnd and vbpd for the detector, vbng for the gain stage), so that each line is charged by its own branch, and the cascode lines stay inside the bias block because every tail outside it is a single device. The bias block also hands the shifted power-down signal pd3 (0 or vdd3) to the shift block, which uses it to hold s2 low while the gain stage has no bias.
+
+The shift block's ports are `s2 hold pd3 out vdd3 vdd18 vss` in place of the plan's `s2 pd out vdd3 vdd18 vss`, and the bias block gains the output `hold`. pd alone could not keep out low when vdd3 is missing or collapses under a live vdd18: the bias block makes a vdd3-present flag on vdd18 alone (a PMOS reference drop under vdd18 against a narrow copy whose source is vdd3) and joins it with pd, and `hold` stops the shifter's vdd18 side with out low while vdd3 is out of its range or pd is high. pd3, on vdd3, still holds s2 low while the gain stage has no bias.
+
+## Changes against the first cut
+
+| Block | Change | Reason |
+|---|---|---|
+| indrx130_input | NMOS mirrors of the P pair cascoded (wide swing), diode and output at equal Vds; mirror 100/10 um | the mirror ratio moved with s1 (1.345 to 1.64 at ss_cold); now 1.006 to 1.049 |
+| indrx130_input | cross-coupled pair NMOS on its own 60 uA tail in place of cross-coupled PMOS; a 40 uA PMOS keeper on each mirror diode | a large input pulled an s1 node to vdd3 and turned a diode off, and delay grew by hundreds of ps with amplitude |
+| indrx130_input, indrx130_detect | every pair re-fingered from one unit with even counts, replicas as fingers of their pair's width | common-centroid layout with dummies at the ends |
+| indrx130_detect | 5:1 remainder mirror at L = 0.5 um with a 60 uA sink, four times the replica current in the sense mirror, standing currents in the sense diodes | the compensating current settled 10 to 11 ns after a common-mode ramp, against 7 ns |
+| indrx130_detect | the P sense diode and its mirror in 3 um fingers | the P replica's drain margin was 0.090 V at fs_hot, under the 0.1 V asked |
+| indrx130_gain | all four mirror paths cascoded from two 10 uA gate lines, and the 0.9 width trim removed | the trim matched the mirror at one s2 level and corner only |
+| indrx130_bias, indrx130_shift | the hold port above; buffered with separate pull-up and pull-down drives and a make-before-break hold sequencer | out rose and stayed high with vdd3 gone (core_stress) |
+
