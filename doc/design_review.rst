@@ -225,7 +225,7 @@ blocks on the schematic, whose figures are in the corner table below.
      - A 5:1 remainder mirror at L = 0.5 um with a 60 uA sink, a sense mirror of four times the
        replica current, narrow sense fingers, and a small standing current in each sense diode;
        mid-range current and current budget kept.
-     - detect_settle on the drawn detector: 5.19 to 6.31 ns at the five corners, worst fs_hot (CI run, ``signoff run signoff/indrx130_detect.toml``). Schematic, tt / fs_hot: 3.45 / 4.37 ns
+     - detect_settle on the drawn detector: 5.19 to 6.65 ns at the five corners, worst fs_hot (CI run, ``signoff run signoff/indrx130_detect.toml``; 6.31 ns before the P sense diode was widened). Schematic, tt / fs_hot: 3.45 / 4.37 ns
        (``doc/failures.md``). cmstep at five corners: CI run. The planted fault (the P remainder
        mirror at a long L) is caught by detect_settle.
    * - B7
@@ -237,7 +237,7 @@ blocks on the schematic, whose figures are in the corner table below.
        and a 40 uA PMOS keeper holds each mirror diode on: the s1 swing is bounded, 0.19 to
        0.40 V at ss_cold over the three amplitudes (block deck below).
      - Amplitude bench (±100, ±200, ±450 mV, three common modes each) with the own rows
-       receive_amplitude, delay_amplitude and spread_amplitude at five corners: 0 errors, delay at most 1.809 ns (fs_hot), spread at most 269.9 ps (sf_cold), all met (CI run). The
+       receive_amplitude, delay_amplitude and spread_amplitude at five corners: 0 errors, delay at most 1.809 ns (fs_hot), spread at most 269.5 ps (sf_cold), all met (CI run). The
        stage alone still grows 44 to 66 ps from ±100 to ±450 mV at ss_cold (474 to 540 ps at CM
        0.3 V, 320 to 365 ps at 1.2 V, 209 to 253 ps at 2.1 V; ``benches/review/b7_input_amplitude.sp``,
        schematic), as the swing grows from 0.20 to 0.33 V and the starved load slows. Recorded
@@ -255,10 +255,11 @@ Corner results of the whole CI run, drawn blocks extracted
 From the whole CI run of ``make test`` of this revision (``.ci/run`` on a clean clone, empty
 HOME), with the input stage and the detector as their extracted netlists (capacitance only)
 and the bias, gain and shift blocks on the schematic, at the five corners of the locked limits.
-The last column comes from the block configurations, each on its extracted block alone.
-cmstep's settle figure was re-measured on the same run's waveforms after the measurement fix in
-``doc/failures.md`` (the run itself printed 28.33 ns at ss_cold and sf_cold, the pulse-width
-distortion read as settling).
+The last column comes from the block configurations, each on its extracted block alone. An
+earlier whole CI run of this issue's work, before the P sense diode was widened and before the
+cmstep measurement was mended (``doc/failures.md``), gave the same figures within 2.7 ps of
+delay and spread, detect_settle 6.31 ns at fs_hot, and a cmstep settle of 28.33 ns at ss_cold
+and sf_cold, where the old measurement read the pulse-width distortion as settling.
 
 .. list-table::
    :header-rows: 1
@@ -274,10 +275,10 @@ distortion read as settling).
      - rj, ps
      - input_gain a1_cm120 / detect_settle, ns
    * - tt
-     - 0 / 1.554 / 158.7 / 50.7
+     - 0 / 1.554 / 157.4 / 50.2
      - 0 / 1.549
      - 0 / 1.597
-     - 0 / 1.632 / 161.8
+     - 0 / 1.632 / 160.7
      - 0 / 0
      - 10.09 / 22.65
      - 1.814
@@ -287,11 +288,11 @@ distortion read as settling).
      - 0 / 1.534 / 217.3 / 111.2
      - 0 / 1.536
      - 0 / 1.560
-     - 0 / 1.608 / 254.4
+     - 0 / 1.608 / 253.8
      - 0 / 0
      - 10.09 / 21.59
      - 1.653
-     - 0.870
+     - 0.869
      - 3.55 / 5.19
    * - ff_hot
      - 0 / 1.658 / 33.4 / 4.6
@@ -304,20 +305,20 @@ distortion read as settling).
      - 1.206
      - 2.86 / 5.73
    * - fs_hot
-     - 0 / 1.765 / 228.1 / 26.2
+     - 0 / 1.765 / 226.4 / 26.2
      - 0 / 1.763
      - 0 / 1.795
-     - 0 / 1.809 / 245.7
+     - 0 / 1.809 / 243.0
      - 0 / 0
      - 10.09 / 21.49
      - 1.651
      - 1.216
-     - 2.76 / 6.31
+     - 2.76 / 6.65
    * - sf_cold
-     - 0 / 1.515 / 220.9 / 144.0
+     - 0 / 1.515 / 220.3 / 144.1
      - 0 / 1.510
      - 0 / 1.548
-     - 0 / 1.603 / 269.9
+     - 0 / 1.603 / 269.5
      - 0 / 0
      - 6.75 / 22.31
      - 1.652
@@ -406,9 +407,10 @@ Run budget of the whole CI run, drawn blocks extracted (R8)
 
 CPU minutes of each bench in the whole CI run of ``make test`` of this revision on 8 cores, as
 in the first cut's table below: each figure is the time from a run's deck to its log in its run
-folder, one ngspice thread a run. The whole CI run took 14.3 minutes of wall time, inside the
-30 minutes asked, and 81.2 CPU minutes of user time (``time .ci/run``); the benches below take
-about 80.4 of them, the layout, extraction, DRC, LVS and pytest the rest.
+folder, one ngspice thread a run. The whole CI run took 15.4 minutes of wall time, inside the
+30 minutes asked, and 88.3 CPU minutes of user time (``time .ci/run``); the benches below take
+about 86.7 of them, the layout, extraction, DRC, LVS and pytest the rest. The earlier whole run
+took 14.3 and 81.2 minutes.
 
 .. list-table::
    :header-rows: 1
@@ -421,28 +423,28 @@ about 80.4 of them, the layout, extraction, DRC, LVS and pytest the rest.
    * - prbs
      - 5
      - 12
-     - 6.3
-     - 82
+     - 6.4
+     - 88
    * - prbs500
      - 5
      - 8
-     - 4.6
-     - 60
+     - 5.0
+     - 68
    * - edges
      - 10
      - 4
-     - 3.8
-     - 35
+     - 4.2
+     - 32
    * - offset (transient ramps)
      - 30
      - 4
-     - 5.4
-     - 12
+     - 5.3
+     - 13
    * - cmstep, wake, stress, noise
      - 20
      - 10
-     - 14.4 (stress 11.6)
-     - 143
+     - 13.1 (stress 11.0)
+     - 142
    * - stress_mix (added for B1, not in the plan)
      - 1
      - none
@@ -451,13 +453,13 @@ about 80.4 of them, the layout, extraction, DRC, LVS and pytest the rest.
    * - cmsweep (added for S1, not in the plan)
      - 5
      - none
-     - 15.8
-     - 205
+     - 17.7
+     - 229
    * - amplitude (added for B7, not in the plan)
      - 5
      - none
-     - 27.9
-     - 368
+     - 32.9
+     - 425
    * - block rows input_gain and detect_settle
      - 10
      - none
@@ -466,22 +468,22 @@ about 80.4 of them, the layout, extraction, DRC, LVS and pytest the rest.
    * - faults (one planted in each block configuration)
      - 2
      - 10
-     - 0.3 (lvs, and detect_settle at five corners)
-     - 15
+     - 0.2 (lvs, and detect_settle at five corners)
+     - 12
    * - DRC, LVS and extraction of two blocks
      - 2
      - 4
      - 0.3 (signoff's own checks, wall time)
-     - 7
+     - 5
    * - model bench
      - 5
      - 8
      - not built
      -
 
-The items of the plan built so far take 35.1 CPU minutes against the 52 it gave them; the items
-added since (cmsweep, amplitude, stress_mix, the block rows) take 45.8 more, so the whole is
-about 81 CPU minutes against the plan's 60, with the model bench still to come. The amplitude bench, 45 PRBS7 runs of
+The items of the plan built so far take 34.5 CPU minutes against the 52 it gave them; the items
+added since (cmsweep, amplitude, stress_mix, the block rows) take 52.8 more, so the whole is
+about 87 CPU minutes against the plan's 60, with the model bench still to come. The amplitude bench, 45 PRBS7 runs of
 127 bits in five decks, is the largest item. The run with 2 workers has not been made.
 
 Run budget of the first cut (R8)

@@ -30,8 +30,8 @@ Every figure below is from the whole CI run of this revision, `make test` (`.ci/
 | receive_tt: PRBS7, 127 bits at 300 Mb/s, CM 0.05, 1.2, 2.35 V, tt | 0 errors | 0 errors | extracted | prbs, tt | met |
 | receive: the same at every corner | 0 errors | 0 errors at all five | extracted | prbs, 5 corners | met |
 | delay: largest edge, any CM | 2.2 ns | 1.765 ns, fs_hot (tt 1.554) | extracted | prbs, 5 corners | met |
-| delay_spread: spread of mean tPLH or tPHL over the CMs | 300 ps | 228.1 ps, fs_hot (tt 158.7) | extracted | prbs, 5 corners | met |
-| pwd: \|mean tPLH - mean tPHL\|, worst CM | 250 ps | 144.0 ps, sf_cold (tt 50.7) | extracted | prbs, 5 corners | met |
+| delay_spread: spread of mean tPLH or tPHL over the CMs | 300 ps | 226.4 ps, fs_hot (tt 157.4) | extracted | prbs, 5 corners | met |
+| pwd: \|mean tPLH - mean tPHL\|, worst CM | 250 ps | 144.1 ps, sf_cold (tt 50.2) | extracted | prbs, 5 corners | met |
 | pwd_mismatch: every one of 10 mismatch samples, tt | 250 ps | 177.9 ps, sample 1 | extracted | edges, 10 samples | met |
 | offset_cm005: offset sigma at CM 0.05 V, no trim | 8 mV | 4.22 mV | extracted | offset, 30 samples, tt | met |
 | offset_cm120: offset sigma at CM 1.2 V | 8 mV | 3.53 mV | extracted | offset, 30 samples, tt | met |
@@ -44,12 +44,12 @@ Every figure below is from the whole CI run of this revision, `make test` (`.ci/
 | receive_500 (stretch): PRBS7 at 500 Mb/s | 0 errors | 0 errors at all five | extracted | prbs500, 5 corners | met |
 | jitter_rj (stretch): rms, estimate from .noise | 10 ps | 1.216 ps, fs_hot | extracted | noise, 5 corners | met |
 | input_gain (block): input stage gain at 150 MHz, CM 1.2 V | at least 2 | 2.76, fs_hot | extracted block | input, 5 corners | met |
-| detect_settle (block): compensating currents settled after a 5 ns CM ramp | 7 ns | 6.31 ns, fs_hot | extracted block | detect, 5 corners | met |
+| detect_settle (block): compensating currents settled after a 5 ns CM ramp | 7 ns | 6.65 ns, fs_hot | extracted block | detect, 5 corners | met |
 | receive_cmsweep (own row): short PRBS7 at 16 static CMs, 0.05 to 2.35 V | 0 errors | 0 errors at all five | extracted | cmsweep, 5 corners | met |
 | delay_cmsweep (own row): largest edge at those CMs | 2.2 ns | 1.795 ns, fs_hot (tt 1.597) | extracted | cmsweep, 5 corners | met |
 | receive_amplitude (own row): PRBS7 at ±100, ±200, ±450 mV, three CMs each | 0 errors | 0 errors at all five | extracted | amplitude, 5 corners | met |
 | delay_amplitude (own row): largest edge at those amplitudes | 2.2 ns | 1.809 ns, fs_hot | extracted | amplitude, 5 corners | met |
-| spread_amplitude (own row): spread over the CMs at each amplitude | 300 ps | 269.9 ps, sf_cold | extracted | amplitude, 5 corners | met |
+| spread_amplitude (own row): spread over the CMs at each amplitude | 300 ps | 269.5 ps, sf_cold | extracted | amplitude, 5 corners | met |
 | pd_current (own row): both supplies in power-down, iref included | 25 uA | 23.86 uA, ff_hot | extracted | wake, 5 corners | met |
 | out_low_unpowered (own row): out high while vdd3 is under 1.9 V | 0 ns | 0 ns at all five | extracted | stress, 5 corners | met |
 | core_stress_mix (own row): core_stress with vdd3 3.0 V, vdd18 1.98 V | 1.98 V | 1.9912 V, ff_hot | extracted | stress_mix, ff_hot | pending |

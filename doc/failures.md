@@ -54,7 +54,7 @@ Each failure met while building indrx130, with its cause and its fix. Figures ar
 ### Detector: compensating current lagged a common-mode ramp
 - Seen: by the detect_settle definition the first cut settled 10.56 ns after the ramp at tt (`signoff sim signoff/indrx130_detect.toml detect --corner tt --schematic`, first cut).
 - Cause: the remainder node started from zero current and was charged by 20 uA into about 64 um of mirror gate through a 15:1 mirror at L = 1 um.
-- Fix: a 5:1 remainder mirror at L = 0.5 um with a 60 uA sink, a sense mirror of four times the replica current, and narrow sense fingers. A small standing current in each sense diode keeps the N-side current out of the overlap at sf_cold. Attempts and their figures (schematic, tt / fs_hot): ratio 5 with a 60 uA sink at L = 1, 8.88 / 9.30 ns; the same at L = 0.5, 5.06 / 7.10 ns; with the standing currents, 4.11 / 5.22 ns; with 2 um sense fingers, 3.59 / 4.52 ns; final, 3.45 / 4.37 ns. Extracted, the worst corner is fs_hot at 6.31 ns (whole `signoff run signoff/indrx130_detect.toml`).
+- Fix: a 5:1 remainder mirror at L = 0.5 um with a 60 uA sink, a sense mirror of four times the replica current, and narrow sense fingers. A small standing current in each sense diode keeps the N-side current out of the overlap at sf_cold. Attempts and their figures (schematic, tt / fs_hot): ratio 5 with a 60 uA sink at L = 1, 8.88 / 9.30 ns; the same at L = 0.5, 5.06 / 7.10 ns; with the standing currents, 4.11 / 5.22 ns; with 2 um sense fingers, 3.59 / 4.52 ns; final, 3.45 / 4.37 ns. Extracted, the worst corner was fs_hot at 6.31 ns (whole `signoff run signoff/indrx130_detect.toml`), and is 6.65 ns since the P sense diode was widened (below).
 - Still thin: the 60 uA sources' drains swing 0.8 to 1.1 V and kick the unit-diode bias lines through their gate-drain capacitance, and the remainder nodes pick up 40 to 50 fF of wiring in the layout, which adds 1.2 to 2.1 ns against the schematic.
 
 ### Detector: P replica drain under the 0.1 V margin at fs_hot
@@ -98,7 +98,7 @@ Each failure met while building indrx130, with its cause and its fix. Figures ar
 - Fix: the bench ramps the differential input in a transient, 4 us a direction over ±50 mV at the pins, from one operating point; the second direction re-reads the netlist with the ramp reversed. At mismatch sample 1, tt, the two methods agree within the DC sweep's 0.125 mV step: -9.64, -3.56 and 1.95 mV against -9.69, -3.56 and 1.94 mV. The 30 samples take 5.0 CPU minutes (`signoff sim signoff/indrx130.toml offset --corner tt`, drawn blocks extracted), and the sigmas read 4.22, 3.53 and 3.28 mV. The printed hysteresis now holds the ramp's lag, about 50 uV each way, which cancels in the offset.
 
 ### cmstep read pulse-width distortion as slow settling
-- Seen: in the whole CI run with the drawn blocks extracted, cmstep printed settle_ns 28.33 ns at ss_cold and sf_cold, the whole plateau, against 0 at the other corners, with no error.
+- Seen: in the first whole CI run with the drawn blocks extracted, cmstep printed settle_ns 28.33 ns at ss_cold and sf_cold, the whole plateau, against 0 at the other corners, with no error.
 - Cause: the measurement held every edge on a plateau against one final delay, the median of the plateau's last five edges of both directions. At ss_cold and sf_cold the rising and falling delays differ by 111 and 144 ps (prbs pwd), more than the 100 ps tolerance, so every edge of one direction read as unsettled.
-- Fix: each edge is held against the final delay of its own direction, the delay of the plateau's last edge of that direction. The pytest cases `test_cmstep_pulse_width_distortion_is_not_settling` and `test_cmstep_settling_under_pulse_width_distortion` (rise 150 ps faster than fall, and the reverse) fail on the old measurement and pass on the new. Re-measured on the same CI run's waveforms, settle_ns is 0 at all five corners: every edge after a ramp, the first of them 1.7 and 5 ns after the two ramps end, is within 100 ps of its final delay.
+- Fix: each edge is held against the final delay of its own direction, the delay of the plateau's last edge of that direction. The pytest cases `test_cmstep_pulse_width_distortion_is_not_settling` and `test_cmstep_settling_under_pulse_width_distortion` (rise 150 ps faster than fall, and the reverse) fail on the old measurement and pass on the new. Re-measured on that run's waveforms, and again in the next whole CI run, settle_ns is 0 at all five corners: every edge after a ramp, the first of them 1.7 and 5 ns after the two ramps end, is within 100 ps of its final delay.
 
