@@ -124,7 +124,9 @@ First review
      - Bias lines charged in series take 45 to 90 ns to wake at ss_cold.
      - minor
      - One branch per consumer (five lines), each switched off in power-down, P lines with a wake booster.
-     - Wake at tt 3.42 ns. Not run yet: wake at ss_cold printing when each line reaches 95 %.
+     - Wake at tt 3.42 ns (first cut). The wake bench now prints each line's time to 95 % (B3):
+       in the last whole CI run, at ss_cold vbni 1.37, vbpi 5.65, vbnd 2.88, vbpd 4.50 and vbng
+       2.52 ns; the slowest line at any corner is vbpi at ff_hot, 12.62 ns.
 
 Second review
 -------------
