@@ -501,6 +501,11 @@ def intervals_above(t, v, level):
     return list(zip(starts.tolist(), ends.tolist()))
 
 
+def longest_interval_above(t, v, level):
+    """(start, end) of the longest interval over which v >= level."""
+    return max(intervals_above(t, v, level), key=lambda pair: pair[1] - pair[0])
+
+
 def longest_above(t, v, level):
     """Longest interval over which v >= level."""
     return max((end - start for start, end in intervals_above(t, v, level)), default=0.0)
@@ -518,7 +523,7 @@ def held_events(t, v, hold_s, limit):
         times = np.concatenate([[start], t[inside], [end]])
         values = np.interp(times, t, v)
         level = held_level(times, values, hold_s)
-        window = max(intervals_above(times, values, level), key=lambda pair: pair[1] - pair[0])
+        window = longest_interval_above(times, values, level)
         events.append((level, window[0], window[1]))
     return events
 
@@ -566,7 +571,7 @@ def stress(path, groups, watches=(), hold_s=100e-12, limit=1.98, vdd3_low=None, 
                     print(f"stress: {pair} peak {across[top]:.4f} V at {t[top] * 1e9:.3f} ns", file=sys.stderr)
                 if level > held:
                     held = level
-                    window = max(intervals_above(t, across, level), key=lambda pair: pair[1] - pair[0])
+                    window = longest_interval_above(t, across, level)
                     worst = f"{pair}, held from {window[0] * 1e9:.3f} to {window[1] * 1e9:.3f} ns"
     print(f"core_vmax across {worst}", file=sys.stderr)
     figures = {"core_vmax": held, "core_vpeak": peak}

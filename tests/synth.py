@@ -94,11 +94,16 @@ def receive_file(path, bit_s, delays, bits=None, currents=None, stop_s=None, **o
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
 
-def run_measure(bench, folder, *extra):
-    """Run `python3 -m indrx130.measure BENCH` on a folder: its exit code and its figures."""
+def run_measure_process(bench, folder, *extra):
+    """Run `python3 -m indrx130.measure BENCH` on a folder, as signoff's post does: the finished process."""
     env = {"SIGNOFF_VDD18": str(VDD18), "PATH": "/usr/bin:/bin"}
-    result = subprocess.run([sys.executable, "-m", "indrx130.measure", bench, "--dir", str(folder), *extra],
-                            capture_output=True, text=True, env=env, cwd=str(ROOT))
+    return subprocess.run([sys.executable, "-m", "indrx130.measure", bench, "--dir", str(folder), *extra],
+                          capture_output=True, text=True, env=env, cwd=str(ROOT))
+
+
+def run_measure(bench, folder, *extra):
+    """Run the measurement on a folder: its exit code and its figures."""
+    result = run_measure_process(bench, folder, *extra)
     figures = {}
     for line in result.stdout.splitlines():
         name, _, value = line.partition(" = ")

@@ -1,6 +1,3 @@
-import subprocess
-import sys
-
 import numpy as np
 import pytest
 
@@ -354,10 +351,7 @@ def stress_file(path, extra_points):
 
 
 def run_stress(folder, *extra):
-    env = {"SIGNOFF_VDD18": str(synth.VDD18), "PATH": "/usr/bin:/bin"}
-    result = subprocess.run([sys.executable, "-m", "indrx130.measure", "stress", "--dir", str(folder), *extra],
-                            capture_output=True, text=True, env=env, cwd=str(pytest.root))
-    return result
+    return synth.run_measure_process("stress", folder, *extra)
 
 
 def test_plateau_caught_by_core_vmax(tmp_path):
