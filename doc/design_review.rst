@@ -118,7 +118,7 @@ First review
      - minor
      - Load is the flop D pin plus 4 fF of wire.
      - ``benches/three_macros.inc``, ``stim/cmsweep300.inc`` (written by the stimulus
-       generator), ``stress.sp``, ``wake.sp``, ``cmstep.sp`` and ``noise.sp`` read: each output
+       generator), ``stress_body.inc``, ``wake.sp``, ``cmstep.sp`` and ``noise.sp`` read: each output
        has the flop and the 4 fF wire.
    * - R12
      - Bias lines charged in series take 45 to 90 ns to wake at ss_cold.

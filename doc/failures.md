@@ -77,7 +77,7 @@ Each failure met while building indrx130, with its cause and its fix. Figures ar
 ### Stress bench drove iref into an unpowered supply
 - Seen: with a fixed 20 uA source from vdd3 to iref, iref sat about 2.3 V above vdd3 while vdd3 was still at 0 V, a state that no real reference on that supply can reach.
 - Cause: an ideal current source keeps its current whatever its supply does.
-- Fix: the reference ramps with the supply it hangs from (a PWL current in `benches/stress.sp`).
+- Fix: the reference ramps with the supply it hangs from (a PWL current in `benches/stress_body.inc`, the fixture that `stress.sp` and `stress_mix.sp` share).
 
 ### Stress bench stalled on a data breakpoint
 - Seen: with a 20 ps step limit the transient stopped making progress near 98.67 ns, at a data breakpoint.
