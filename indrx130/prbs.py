@@ -1,4 +1,4 @@
-"""PRBS7 patterns and the piecewise-linear leg sources of the testbenches."""
+"""PRBS patterns and the piecewise-linear leg sources of the testbenches."""
 
 import argparse
 import pathlib
@@ -8,17 +8,28 @@ EDGE_S = 150e-12
 SWING_V = 0.1
 
 
-def prbs7(count=127, seed=0x7F):
-    """PRBS7 from x^7 + x^6 + 1, the oldest bit shifted out first."""
-    state = seed & 0x7F
+def lfsr(order, tap, count, seed):
+    """Bits of the PRBS x^order + x^tap + 1, the oldest bit shifted out first."""
+    mask = (1 << order) - 1
+    state = seed & mask
     if state == 0:
-        raise ValueError("a PRBS7 register seeded with zero never leaves zero")
+        raise ValueError("a PRBS register seeded with zero never leaves zero")
     bits = []
     for _ in range(count):
-        new = ((state >> 6) ^ (state >> 5)) & 1
-        bits.append((state >> 6) & 1)
-        state = ((state << 1) | new) & 0x7F
+        new = ((state >> (order - 1)) ^ (state >> (tap - 1))) & 1
+        bits.append((state >> (order - 1)) & 1)
+        state = ((state << 1) | new) & mask
     return bits
+
+
+def prbs7(count=127, seed=0x7F):
+    """PRBS7 from x^7 + x^6 + 1."""
+    return lfsr(7, 6, count, seed)
+
+
+def prbs15(count=32767, seed=0x7FFF):
+    """PRBS15 from x^15 + x^14 + 1."""
+    return lfsr(15, 14, count, seed)
 
 
 def data_wave(bits, bit_s, start_s, edge_s=EDGE_S):
@@ -60,10 +71,11 @@ def legs(data, common_mode, swing_v=SWING_V):
     return positive, negative
 
 
-def pwl_line(name, node, points):
-    """One ngspice PWL source to ground, eight breakpoints a line."""
+def pwl_line(name, node, points, dc=None, ac=None):
+    """One ngspice PWL source to ground, eight breakpoints a line; dc and ac serve .op and .noise."""
     pairs = [f"{t * 1e9:.4f}n {v:.5f}" for t, v in points]
-    lines = [f"{name} {node} 0 pwl("]
+    small_signal = "".join(f"{key} {value} " for key, value in (("dc", dc), ("ac", ac)) if value is not None)
+    lines = [f"{name} {node} 0 {small_signal}pwl("]
     for i in range(0, len(pairs), 8):
         lines.append("+ " + " ".join(pairs[i:i + 8]))
     lines.append("+ )")
@@ -104,6 +116,57 @@ def amplitude_groups():
         name = f"a{round(amplitude * 1000):03d}"
         groups[name] = {f"{name}_cm{round(cm * 1000):04d}": (cm, amplitude) for cm in (low, 1.2, high)}
     return groups
+
+
+# Model bench: one short pattern for every fixture, with runs of one, two and three bits before
+# each kind of edge; edges from MODEL_FIRST_BIT on are measured.
+MODEL_BITS = [0, 1, 0, 1, 0, 1, 1, 0, 0, 1, 1, 1, 0, 0, 0, 1, 0]
+MODEL_FIRST_BIT = 4
+MODEL_AMPLITUDES = {"amp_a200": 0.2, "amp_a300": 0.3, "amp_a450": 0.45}
+MODEL_AMPLITUDE_CM = 1.2
+MODEL_SHIFT_RAMPS = {"shift_r025": 0.25e-9, "shift_r050": 0.5e-9, "shift_r100": 1.0e-9}
+MODEL_SHIFT_EDGES_S = [10e-9, 20e-9, 30e-9, 40e-9]
+MODEL_STOP_S = PRBS_START_S + (len(MODEL_BITS) + 0.5) / 300e6
+
+
+def model_front(tag, common_mode, swing_v):
+    """Source and front-end fixture (input stage, detector, gain stage, shifter as load) at a common mode."""
+    data = data_wave(MODEL_BITS, 1 / 300e6, PRBS_START_S)
+    positive, negative = legs(data, common_mode, swing_v)
+    return "\n".join([
+        f"* front end, +-{round(swing_v * 1000)} mV at common mode {common_mode} V",
+        pwl_line(f"Vsrcp_{tag}", f"srcp_{tag}", positive, dc=common_mode, ac=1),
+        pwl_line(f"Vsrcn_{tag}", f"srcn_{tag}", negative, dc=common_mode),
+        f"Rsp_{tag} srcp_{tag} inp_{tag} 50",
+        f"Rsn_{tag} srcn_{tag} inn_{tag} 50",
+        f"Rterm_{tag} inp_{tag} inn_{tag} 100",
+        f"X{tag} inp_{tag} inn_{tag} s1p_{tag} s1n_{tag} s2_{tag} vdd3f vdd18 0 model_front",
+        f".save v(inp_{tag}) v(inn_{tag}) v(s1p_{tag}) v(s1n_{tag}) v(s2_{tag})",
+    ])
+
+
+def model_shift(tag, ramp_s):
+    """Shifter fixture: s2 driven rail to rail by a ramp of ramp_s, rising at the first edge time."""
+    points = [(0.0, 0.0)]
+    level = 0.0
+    for edge in MODEL_SHIFT_EDGES_S:
+        points += [(edge, level), (edge + ramp_s, 1.0 - level)]
+        level = 1.0 - level
+    return "\n".join([
+        f"* shifter, s2 ramped over {ramp_s * 1e9:g} ns",
+        pwl_line(f"Vunit_{tag}", f"unit_{tag}", points),
+        f"X{tag} unit_{tag} s2_{tag} out_{tag} vdd3f vdd18 vload 0 model_shift",
+        f".save v(s2_{tag}) v(out_{tag})",
+    ])
+
+
+def model_fixtures():
+    parts = [model_front(f"front_{tag}", cm, SWING_V) for tag, cm in CMSWEEP.items()]
+    parts += [model_front(tag, MODEL_AMPLITUDE_CM, swing) for tag, swing in MODEL_AMPLITUDES.items()]
+    parts += [model_shift(tag, ramp) for tag, ramp in MODEL_SHIFT_RAMPS.items()]
+    parts += [static_macro(MODEL_BITS, f"chain_{tag}", cm, label=f"whole macro at common mode {cm} V")
+              for tag, cm in CMSWEEP.items()]
+    return "\n".join(parts)
 
 
 def prbs_bits(settle=PRBS_SETTLE_BITS):
@@ -177,6 +240,7 @@ def stimuli():
     positive, negative = legs(data_wave(step_bits, 1 / 300e6, 0.0), cmstep_wave())
     files["cmstep300.inc"] = "\n".join([pwl_line("Vsrcp", "srcp", positive),
                                         pwl_line("Vsrcn", "srcn", negative)])
+    files["model300.inc"] = model_fixtures()
     return files
 
 
