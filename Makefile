@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all build layout pngs sim test pytest signoff review clean
+.PHONY: all build layout pngs plots sim test pytest signoff review clean
 
 all: build layout
 
@@ -33,6 +33,14 @@ build/layout/%.spice: build/layout/%.gds rx/%.sp layout/extract.tcl layout/merge
 # pictures of the layouts for the docs
 pngs: layout
 	for cell in $(LAYOUTS); do $(PYTHON_EXE) layout/png.py build/layout/$$cell.gds doc/$$cell.png; done
+
+# datasheet plots and generated tables from a finished sign-off folder; needs matplotlib
+RUN ?= build/signoff
+RUN_NAME ?=
+
+plots:
+	@test -n "$(RUN_NAME)" || { echo 'plots: name the run, e.g. make plots RUN_NAME="CI run of commit 7f94e0f"'; exit 1; }
+	$(PYTHON) doc/plots.py $(RUN) --run "$(RUN_NAME)"
 
 sim: build
 	signoff sim signoff/indrx130.toml prbs --corner $(CORNER)

@@ -1,0 +1,192 @@
+# indrx130 datasheet
+
+indrx130 is an LVDS receiver hard macro on SKY130. It receives ±100 mV of differential data at 300 Mb/s at any input common mode from 0.05 to 2.35 V and drives full-swing 1.8 V data into the deserializer's sampling flop. The propagation delay stays nearly constant over that range. A complementary input stage (NMOS and PMOS pairs with mirror loads) is joined by replica pairs that sense the common mode and steer a compensating current into whichever pair is starved, so gain, and with it delay, holds from one end of the range to the other. The analog path runs on vdd3 with g5v0d10v5 devices, and only the output stage sits on vdd18. A power-down pin stops every bias current and holds out low.
+
+The macro is not signed off. Only SIGNOFF PASS signs a design off, and the whole macro's configuration ends in SIGNOFF OPEN in the run given under Results, where the rows that are not met are listed with their reasons.
+
+## Block diagram
+
+```
+                      vdd3 (3.3 V), g5v0d10v5 devices                              vdd18 (1.8 V)
+  inp ──┬──► indrx130_input ──s1p,s1n──► indrx130_gain ──s2──► indrx130_shift ─────────────────► out
+  inn ──┤    N pair + P pair              symmetrical OTA       restoring inverter on vdd3,      flop D pin
+        │    diode loads, cascoded mirrors (N pair, cascoded     follower and two thick inverters  + 20 um wire
+        │       ▲ icn  ▲ icp              mirror loads)         on vdd18, core output stage;
+        │       │      │                                        out held low while hold is up
+        └──► indrx130_detect: N and P replica pairs, compensating mirrors
+  iref ─┬──► indrx130_bias: cascoded N master (always on), one switched branch per bias line,
+  pd ───┘    pd shifted up to vdd3 (pd3), vdd3-present flag on vdd18 ──► vbni vbpi vbnd vbpd vbng, pd3,
+             hold = pd or vdd3 absent
+```
+
+The input stage and the detector are drawn in Magic, and every simulation of the whole macro uses their extracted netlists (capacitance only, each group of parallel fingers merged into one instance). The bias, gain and shift blocks are simulated as schematics with estimated wire loads.
+
+## Pins
+
+| Pin | Direction | Domain | Function |
+|---|---|---|---|
+| inp | in | vdd3 | LVDS input, true leg (0 to 2.4 V). out is high when inp > inn |
+| inn | in | vdd3 | LVDS input, complement leg (0 to 2.4 V) |
+| out | out | vdd18 | received data, full swing, for one flop D pin and 20 um of wire |
+| pd | in | vdd18 | power-down, active high. out is held low, every bias branch stops, and iref flows on to vss through the master mirror |
+| iref | in | vdd3 | 20 uA reference current, drawn from vdd3 into the macro |
+| vdd3 | supply | | 3.3 V analog supply |
+| vdd18 | supply | | 1.8 V core supply of the output stage |
+| vss | supply | | ground of both domains |
+
+Out is also held low while vdd3 is absent or under about 1.9 V with vdd18 up.
+
+## Operating conditions
+
+| Parameter | Minimum | Typical | Maximum | Unit |
+|---|---|---|---|---|
+| vdd3 | 3.0 | 3.3 | 3.6 | V |
+| vdd18 | 1.62 | 1.8 | 1.98 | V |
+| Temperature | -40 | 27 | 100 | C |
+| Input common mode | 0.05 | 1.2 | 2.35 | V |
+| Each input leg | 0 | | 2.4 | V |
+| Differential input, at the pins | ±100 | ±100 | ±450 | mV |
+| Data rate | | 300 | 500 (stretch) | Mb/s |
+| iref | | 20 | | uA |
+
+The source is 50 ohm per leg with 150 ps edges into a 100 ohm termination at the pins, which gives ±100 mV across the pins. The specification's rows are stated at ±100 mV, and the amplitude bench also runs ±200 and ±450 mV. The load is the D pin of one `sky130_fd_sc_hd__dfxtp_1` on vdd18 and 4 fF for 20 um of wire. Offset has no trim.
+
+The corners are those of the locked limits.
+
+| Corner | Process | vdd3 | vdd18 | Temperature |
+|---|---|---|---|---|
+| tt | typical | 3.3 V | 1.8 V | 27 C |
+| ss_cold | slow NMOS, slow PMOS | 3.0 V | 1.62 V | -40 C |
+| ff_hot | fast NMOS, fast PMOS | 3.6 V | 1.98 V | 100 C |
+| fs_hot | slow NMOS, fast PMOS | 3.0 V | 1.62 V | 100 C |
+| sf_cold | fast NMOS, slow PMOS | 3.0 V | 1.62 V | -40 C |
+
+Resistors and capacitors are at their high values at ss_cold, fs_hot and sf_cold, and at their low values at ff_hot.
+
+## Results
+
+<!-- generated: run, begin (python3 doc/plots.py RUN --run NAME, or make plots) -->
+Every figure, table and plot below is from the CI run of commit 7f94e0f: `indrx130` SIGNOFF OPEN, `indrx130_detect` SIGNOFF PASS, `indrx130_input` SIGNOFF PASS.
+<!-- generated: run, end -->
+
+The tables of this section are generated from the run's `report.json` and `spec/values.csv` by `make plots RUN=<sign-off folder> RUN_NAME="<run>"` (`python3 doc/plots.py`), which rewrites only the text between the `generated` markers and needs matplotlib. Each row is one row of a configuration in `signoff/`. A locked row comes unchanged from a locked limits file (`signoff/*.limits.toml`), which holds the specification's limits for the whole macro and the plan's budget for each drawn block. An own row is one that the project adds to close a gap that the locked rows leave. "Worst at" is where the worst figure was found. A row that fails is pending when it stands in `signoff/pending` with its reason, and missed when it does not. A stretch row is printed and gates nothing.
+
+<!-- generated: rows, begin (python3 doc/plots.py RUN --run NAME, or make plots) -->
+**indrx130**, SIGNOFF OPEN. In this table, extracted blocks means the input stage and detector as extracted netlists with the bias, gain stage, level shifter and load flop as schematics.
+
+| Row | Kind | What | Limit | Figure | Worst at | Run | Netlist | Status |
+|---|---|---|---|---|---|---|---|---|
+| `receive_tt` | locked | PRBS7, 127 bits at 300 Mb/s, ±100 mV, common modes 0.05, 1.2 and 2.35 V, received with no error, typical corner | at most 0 bits | 0 bits | tt | prbs, tt | extracted blocks | met |
+| `receive` | locked | PRBS7, 127 bits at 300 Mb/s, ±100 mV, common modes 0.05, 1.2 and 2.35 V, received with no error (extracted core) | at most 0 bits | 0 bits | all 5 alike | prbs, 5 corners | extracted blocks | met |
+| `delay` | locked | propagation delay, largest edge at any common mode (extracted) | at most 2.2 ns | 1.765 ns | fs_hot | prbs, 5 corners | extracted blocks | met |
+| `delay_spread` | locked | spread across the three common modes of the mean tPLH, or of the mean tPHL where that is larger (extracted) | at most 300 ps | 226.4 ps | fs_hot | prbs, 5 corners | extracted blocks | met |
+| `pwd` | locked | pulse-width distortion, \|mean tPLH - mean tPHL\|, worst common mode (extracted) | at most 250 ps | 144.1 ps | sf_cold | prbs, 5 corners | extracted blocks | met |
+| `pwd_mismatch` | locked | pulse-width distortion with mismatch, every sample, typical corner | at most 250 ps | 177.9 ps | tt sample 1 | edges, 10 samples at tt | extracted blocks | met |
+| `offset_cm005` | locked | input offset sigma at 0.05 V common mode, no trim | at most 8 mV | 4.224 mV | tt, sigma of 30 samples | offset, 30 samples at tt | extracted blocks | met |
+| `offset_cm120` | locked | input offset sigma at 1.2 V common mode, no trim | at most 8 mV | 3.535 mV | tt, sigma of 30 samples | offset, 30 samples at tt | extracted blocks | met |
+| `offset_cm235` | locked | input offset sigma at 2.35 V common mode, no trim | at most 8 mV | 3.283 mV | tt, sigma of 30 samples | offset, 30 samples at tt | extracted blocks | met |
+| `supply_current` | locked | total current from both supplies at 300 Mb/s, worst common mode, typical corner (extracted) | at most 2.5 mA | 1.858 mA | tt | prbs, tt | extracted blocks | met |
+| `cm_step` | locked | bit errors at 300 Mb/s through common-mode ramps between 0.05 and 2.35 V in 5 ns, counting every bit that starts 10 ns or more after a ramp | at most 0 bits | 0 bits | all 5 alike | cmstep, 5 corners | extracted blocks | met |
+| `wake` | locked | from power-down released to the first bit after which 127 bits in a row are received correctly, with a 1 at least every other bit for the first 120 ns | at most 100 ns | 10.09 ns | ff_hot | wake, 5 corners | extracted blocks | met |
+| `core_stress` | locked | largest voltage held for 100 ps or longer across any two terminals, body included, of any 1.8 V core device of the macro, or between out and either core rail, over power-up, data and power-down | at most 1.98 V | 1.993 V | ff_hot | stress, 5 corners | extracted blocks | pending |
+| `model_delay` | locked | model delay against the transistors, worst common mode | at most 15 % | none |  | model, no figure | none | pending |
+| `receive_500` | locked, stretch | PRBS7 at 500 Mb/s received with no error (extracted) | at most 0 bits | 0 bits | all 5 alike | prbs500, 5 corners | extracted blocks | met (stretch) |
+| `jitter_rj` | locked, stretch | random jitter, rms, an estimate from .noise | at most 10 ps | 1.216 ps | fs_hot | noise, 5 corners | extracted blocks | met (stretch) |
+| `out_low_unpowered` | own | longest time out is above vdd18/2 while vdd3 is under 1.9 V and vdd18 is up (over 90 % of its value), through both supply orders and a power-down pulse | at most 0 ns | 0 ns | all 5 alike | stress, 5 corners | extracted blocks | met |
+| `core_stress_mix` | own | as core_stress, with vdd3 at 3.0 V and vdd18 at 1.98 V | at most 1.98 V | 1.991 V | ff_hot | stress_mix, ff_hot | extracted blocks | pending |
+| `out_low_unpowered_mix` | own | as out_low_unpowered, with vdd3 at 3.0 V and vdd18 at 1.98 V | at most 0 ns | 0 ns | ff_hot | stress_mix, ff_hot | extracted blocks | met |
+| `pd_current` | own | supply current of both supplies in power-down, iref included | at most 25 uA | 23.86 uA | ff_hot | wake, 5 corners | extracted blocks | met |
+| `receive_cmsweep` | own | short PRBS7 at 300 Mb/s received with no error at static common modes 0.05, 0.3, 0.6, 0.9 to 1.9 in 0.1 V steps, 2.1 and 2.35 V | at most 0 bits | 0 bits | all 5 alike | cmsweep, 5 corners | extracted blocks | met |
+| `delay_cmsweep` | own | propagation delay, largest edge over the same common modes | at most 2.2 ns | 1.795 ns | fs_hot | cmsweep, 5 corners | extracted blocks | met |
+| `receive_amplitude` | own | PRBS7, 127 bits at 300 Mb/s, received with no error at ±100, ±200 and ±450 mV, each at the lowest, middle (1.2 V) and highest common mode that keeps both legs within 0 to 2.4 V | at most 0 bits | 0 bits | all 5 alike | amplitude, 5 corners | extracted blocks | met |
+| `delay_amplitude` | own | propagation delay, largest edge over the same amplitudes and common modes | at most 2.2 ns | 1.809 ns | fs_hot | amplitude, 5 corners | extracted blocks | met |
+| `spread_amplitude` | own | at each amplitude, the spread across its three common modes of the mean tPLH, or of the mean tPHL where that is larger | at most 300 ps | 269.5 ps | sf_cold | amplitude, 5 corners | extracted blocks | met |
+
+Pending rows, with the reason recorded in the run:
+
+- `core_stress`: ff_hot: core_vmax 1.9928 V against 1.98 V (stress bench, drawn blocks extracted, `signoff sim signoff/indrx130.toml stress --corner ff_hot`): vdd18 is 1.98 V there, the limit itself, so no held overshoot at all may pass. The vdd3 collapse, pd rise and vdd3 ramp events of the first cut are gone (out held low by the hold port); what is left comes at each rise of buffered, where inphase and shifted fall together while the pull-down turns off and buffered dips under vss for about 100 ps, and at the hold changes. Three recorded attempts at this cause in doc/failures.md did not close it; the best, a charge-cancelling device on buffered, gave 1.989 V and a slower data path and was not kept
+- `model_delay`: the Python model indrx130.model and its command bench are not built yet, so the row has no figure
+- `core_stress_mix`: ff_hot: core_vmax 1.9912 V against 1.98 V (stress_mix bench, vdd3 3.0 V with vdd18 1.98 V, drawn blocks extracted): the same events as core_stress; recorded with its attempts in doc/failures.md, the best of which gave 1.9900 V and was not kept
+
+**indrx130_detect**, SIGNOFF PASS. The detector alone, as its extracted netlist.
+
+| Row | Kind | What | Limit | Figure | Worst at | Run | Netlist | Status |
+|---|---|---|---|---|---|---|---|---|
+| `detect_settle` | locked | after a 5 ns common-mode ramp between 0.05 and 2.35 V, each way, with +100 mV differential held, the time from the ramp's end until each compensating current stays within a tenth of the full current of its final value, the full current being the larger of the two currents at the ends of the range, at that corner | at most 7 ns | 6.647 ns | fs_hot | detect, 5 corners | extracted | met |
+
+**indrx130_input**, SIGNOFF PASS. The input stage alone, as its extracted netlist.
+
+| Row | Kind | What | Limit | Figure | Worst at | Run | Netlist | Status |
+|---|---|---|---|---|---|---|---|---|
+| `input_gain` | locked | differential gain from inp - inn to s1p - s1n at 150 MHz, the fundamental of 300 Mb/s, at common mode 1.2 V, where no compensating current flows | at least 2 V/V | 2.764 V/V | fs_hot | input, 5 corners | extracted | met |
+<!-- generated: rows, end -->
+
+The layout checks and planted faults of the drawn blocks come from their own configurations, each on its extracted block alone.
+
+<!-- generated: checks, begin (python3 doc/plots.py RUN --run NAME, or make plots) -->
+| Check of `indrx130_detect` | Status | Result |
+|---|---|---|
+| drc indrx130_detect | pass | no violation |
+| lvs indrx130_detect | pass | 18 devices and 8 ports match |
+| pex indrx130_detect | pass | 401.9 fF and 0 resistors of wiring |
+| faults detect_long_remainder_mirror | pass | caught by spec:detect_settle |
+
+| Check of `indrx130_input` | Status | Result |
+|---|---|---|
+| drc indrx130_input | pass | no violation |
+| lvs indrx130_input | pass | 23 devices and 10 ports match |
+| pex indrx130_input | pass | 837.3 fF and 0 resistors of wiring |
+| faults input_pair_drain_swap | pass | caught by lvs:indrx130_input |
+<!-- generated: checks, end -->
+
+## Plots
+
+The plots are drawn by `make plots` from the same run as the tables. The bottom line of each names its configuration, bench, corners and run, and says which blocks ran as extracted netlists. Every curve is from transistors (input stage and detector extracted, the other blocks schematic) unless its panel is titled as the model's.
+
+![Delay against common mode](delay_cm.png)
+
+Mean tPLH (solid) and tPHL (dashed) against input common mode at the five corners, from the cmsweep bench: a short PRBS7 at ±100 mV and 300 Mb/s at 16 static common modes, in 0.1 V steps from 0.9 to 1.9 V. Each corner shows a small rise near 0.9 to 1.1 V, in the crossover of the N and P pairs. Towards the top of the range the delay falls, from 1.7 V up at the cold corners (ss_cold, sf_cold) and only between 2.1 and 2.35 V at tt and fs_hot, while ff_hot stays nearly flat. The locked delay_spread row is taken over the prbs bench's three common modes (0.05, 1.2 and 2.35 V), and the largest edge over all 16 is the delay_cmsweep row.
+
+![Delay against input amplitude](delay_amplitude.png)
+
+Mean tPLH and tPHL against differential amplitude (±100, ±200 and ±450 mV) from the amplitude bench, at the five corners. Each amplitude runs at the lowest and the highest common mode that keep both legs within 0 to 2.4 V, and at 1.2 V. The right-hand panel therefore moves in common mode as well (2.35, 2.3 and 2.175 V), so it also carries the fall of delay near the top of the range seen in the plot above.
+
+![Eye of out](eye.png)
+
+Eye of out at tt and 1.2 V common mode, from the prbs bench (PRBS7 at ±100 mV and 300 Mb/s, the 127 bits after the 16 settling bits), folded at two bit times and aligned on out's own crossings. The bench's eye_width_ps, the bit time less the spread of every edge's delay at the worst of the three common modes, is printed in the bottom line. Once the model bench leaves its PRBS15 eye (`spec/model/tt/model_eye.txt`), `make plots` draws the model's eye beside this one.
+
+![Supply current](supply_current.png)
+
+Total current of vdd3 and vdd18 at 300 Mb/s against common mode, iref included (prbs bench, mean over the 127 bits), and the power-down current at each corner (wake bench). At every corner the current is highest at 0.05 V. The dotted lines are the limits of supply_current, which the specification states at tt, and of pd_current.
+
+![Offset distribution](offset.png)
+
+Input offset of the 30 mismatch samples of the offset bench at tt, at each of the three common modes, with the sample sigma that the offset rows judge. The offset is the differential input at which out crosses vdd18/2, as the mean of an up and a down sweep. There is no trim.
+
+## Model
+
+The Python model `indrx130.model` will give delay, pulse-width distortion, offset and jitter against common mode, amplitude and corner, with its parameters taken from block simulations at each corner. It will also predict a PRBS15 eye and an error-rate estimate, and its jitter will be an estimate from .noise that says so. The model and its bench are not built yet, so the model_delay row has no figure. The table below is generated from the model_delay row's figures at each corner (the model bench's delay_error_pct) and reads not run until that bench runs.
+
+<!-- generated: model, begin (python3 doc/plots.py RUN --run NAME, or make plots) -->
+| Corner | delay_error_pct |
+|---|---|
+| tt | not run |
+| ss_cold | not run |
+| ff_hot | not run |
+| fs_hot | not run |
+| sf_cold | not run |
+
+The row allows at most 15 % at every corner and common mode, and its status in the run is pending.
+<!-- generated: model, end -->
+
+## Layout
+
+The input stage and the detector are drawn in Magic from the kit's device generators, with common-centroid pairs and dummies inside guard rings. The pictures are drawn from the GDS by `make pngs`.
+
+![indrx130_input layout](indrx130_input.png)
+
+![indrx130_detect layout](indrx130_detect.png)
+
+## Not done
+
+The following stand in `signoff/pending` and are not done yet. The Python model, its bench and the model_delay row are not built, nor is the planted circuit fault that must move a figure of the model. core_stress and core_stress_mix miss their 1.98 V limit at ff_hot (1.993 and 1.991 V in the CI run of commit 7f94e0f), and the three recorded attempts at the cause are in the design failures note (`doc/failures.md`). The blocks' shortest benches have not been run at the crossings that the specification's ranges allow, and no loop-gain or step run of the wake boosters alone has been made. The input stage's delay still grows by 44 to 66 ps from ±100 to ±450 mV at ss_cold in the block deck of the design review (B7, schematic), though the amplitude rows are met.
