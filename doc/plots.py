@@ -6,7 +6,7 @@
 
 import argparse
 import io
-import json
+import math
 import pathlib
 import sys
 import textwrap
@@ -18,9 +18,9 @@ import numpy as np  # noqa: E402
 
 from indrx130 import prbs  # noqa: E402
 from indrx130.runfolder import (  # noqa: E402
-    RunError, bench_figures, current_by_common_mode, delay_by_amplitude, delay_by_common_mode, figure,
-    fold_eye, layout_checks, load_config, netlist_label, netlists, read_report, read_values, read_wave,
-    replace_generated, row_records, rows_markdown, sample_figures, words)
+    RunError, bench_cells, bench_figures, current_by_common_mode, delay_by_amplitude, delay_by_common_mode,
+    figure, fold_eye, layout_checks, load_config, netlist_label, netlists, read_model, read_report, read_values,
+    read_wave, replace_generated, row_records, rows_markdown, sample_figures, words)
 
 TOP = "indrx130"
 TYPICAL = "tt"
@@ -93,21 +93,37 @@ def collect(run):
     source = top / "spec" / "prbs" / TYPICAL / "post.log"
     data["eye_width_ps"] = figure(bench_figures(top, "prbs", TYPICAL), "eye_width_ps", source)
 
-    # the model's eye, once the model bench leaves one
-    model = top / "spec" / "model" / TYPICAL
+    # model bench, at the corners where the run has it
+    data["model"] = {}
+    data["rj_bench"] = {}
+    cells = set()
+    for corner in names:
+        folder = top / "spec" / "model" / corner
+        data["model"][corner] = read_model(folder, corner) if folder.exists() else None
+        if folder.exists():
+            extracted, schematic = bench_cells(folder / "cells.spice")
+            cells.add((tuple(sorted(extracted)), tuple(sorted(schematic))))
+        noise = top / "spec" / "noise" / corner
+        data["rj_bench"][corner] = (figure(bench_figures(top, "noise", corner), "rj_ps", noise / "post.log")
+                                    if noise.exists() else None)
+    if len(cells) > 1:
+        raise RunError(f"{TOP}: the model bench ran on different netlists at different corners: {sorted(cells)}")
+    data["model_label"] = None
+    if cells:
+        extracted, schematic = cells.pop()
+        label = f"{words(extracted)} extracted" if extracted else "every block schematic"
+        data["model_label"] = label + (f", {words(schematic)} schematic" if extracted and schematic else "")
+
+    # the model's PRBS15 eye at the typical corner
     data["model_eye"] = None
-    if (model / "model_eye.txt").is_file():
-        wave = read_wave(model / "model_eye.txt", ["v(inp)", "v(inn)", "v(out)"])
+    if data["model"][TYPICAL] is not None:
+        wave = read_wave(top / "spec" / "model" / TYPICAL / "model_eye.txt", ["v(inp)", "v(inn)", "v(out)"])
         data["model_eye"] = fold_eye(wave["scale"], wave["v(out)"], BIT_S)
-    if (model / "model.json").is_file():
-        try:
-            json.loads((model / "model.json").read_text())
-        except json.JSONDecodeError as error:
-            raise RunError(f"{model / 'model.json'}: {error}") from None
 
     # offset samples
     data["offset"] = {}
     data["offset_rows"] = {}
+    data["offset_sigma"] = {}
     report = read_report(top)
     for row in config["rows"]:
         bench, _, name = row["figure"].partition(".")
@@ -121,6 +137,7 @@ def collect(run):
             raise RunError(f"{row['name']}: sigma of the post.logs {sigma:.6g} mV, report {reported}")
         data["offset"][name] = samples
         data["offset_rows"][name] = (row, corner)
+        data["offset_sigma"][name] = reported
     if len(data["offset"]) != 3:
         raise RunError(f"{TOP}: {len(data['offset'])} offset rows, not three")
 
@@ -163,20 +180,80 @@ def tables(data, run_name):
     blocks["checks"] = "\n\n".join(blocks.get("checks", []))
     blocks["run"] = (f"Every figure, table and plot below is from the {run_name}: " + ", ".join(verdicts) + ".")
 
-    config, folder = data["configs"][TOP]
-    row = row_of(config, "model_delay")
-    report = read_report(folder)
-    record = [record for record in row_records(config, report, read_values(folder), netlists(folder)[0])
-              if record["name"] == "model_delay"][0]
-    values = {value["where"]: value["value"] for value in read_values(folder) if value["row"] == "model_delay"}
-    lines = ["| Corner | delay_error_pct |", "|---|---|"]
-    for corner in data["corners"]:
-        name = corner["name"]
-        lines.append(f"| {name} | {values[name]:.3g} % |" if name in values else f"| {name} | not run |")
-    lines += ["", f"The row allows {record['limit']} at every corner and common mode, "
-                  f"and its status in the run is {record['status']}."]
-    blocks["model"] = "\n".join(lines)
+    blocks["model"] = model_block(data)
     return blocks
+
+
+def model_block(data):
+    """The model bench's figures at each corner, beside the transistor benches' where they exist."""
+    config, folder = data["configs"][TOP]
+    report = read_report(folder)
+    values = read_values(folder)
+    record = [record for record in row_records(config, report, values, netlists(folder)[0])
+              if record["name"] == "model_delay"][0]
+    reported = {value["where"]: value["value"] for value in values if value["row"] == "model_delay"}
+    corners = [corner["name"] for corner in data["corners"]]
+    models = data["model"]
+    for corner, value in reported.items():
+        if corner not in models or models[corner] is None:
+            raise RunError(f"{TOP}: the report has model_delay at {corner}, the run no model bench folder there")
+        own = models[corner]["figures"]["delay_error_pct"]
+        if abs(own - value) > 1e-5 * abs(value) + 1e-12:
+            raise RunError(f"{TOP}: model_delay at {corner} is {value} in values.csv, {own} in command.log")
+    if all(models[corner] is None for corner in corners):
+        return (f"The model bench is not in this run, at any corner. The model_delay row allows {record['limit']} "
+                f"at every corner and common mode, and its status in the run is {record['status']}.")
+
+    absent = "not in this run"
+    delay = ["| Corner | delay_error_pct | Worst at | Input stage with detector | Gain stage | Shifter "
+             "| pwd, model | pwd, chain |", "|---|---|---|---|---|---|---|---|"]
+    rest = ["| Corner | Offset sigma, estimate | Offset sigma, offset bench | rj, estimate | rj, noise bench "
+            "| PRBS15 eye width | Width at 1e-12 | log10 error rate, estimate |", "|---|---|---|---|---|---|---|---|"]
+    tags = ["cm005", "cm120", "cm235"]
+    for corner in corners:
+        model = models[corner]
+        if model is None:
+            delay.append(f"| {corner} | " + " | ".join([absent] * 7) + " |")
+            rest.append(f"| {corner} | " + " | ".join([absent] * 7) + " |")
+            continue
+        f = model["figures"]
+        delay.append(f"| {corner} | {f['delay_error_pct']:.2f} % | {f['delay_error_worst_cm_v']:.2f} V "
+                     f"| {f['block_input_ps']:.0f} ps | {f['block_gain_ps']:.0f} ps | {f['block_shift_ps']:.0f} ps "
+                     f"| {f['model_pwd_max_ps']:.1f} ps | {f['chain_pwd_max_ps']:.1f} ps |")
+        estimate = ", ".join(f"{f[f'offset_sigma_{tag}_estimate_mv']:.2f}" for tag in tags) + " mV"
+        bench = [data["offset_sigma"][f"offset_{tag}_mv"] for tag in tags
+                 if data["offset_rows"][f"offset_{tag}_mv"][1] == corner]
+        count = len(data["offset"]["offset_cm120_mv"])
+        bench = (", ".join(f"{value:.2f}" for value in bench) + f" mV ({count} samples)" if len(bench) == 3
+                 else "not run at this corner")
+        noise = data["rj_bench"][corner]
+        rest.append(f"| {corner} | {estimate} | {bench} | {f['rj_estimate_noise_ps']:.2f} ps "
+                    f"| {absent if noise is None else f'{noise:.2f} ps'} | {f['eye_prbs15_width_ps']:.0f} ps "
+                    f"| {f['eye_prbs15_width_1e12_ps']:.0f} ps | {f['log10_error_rate_estimate']:.0f} |")
+
+    present = [corner for corner in corners if models[corner] is not None]
+    margin = min(models[corner]["rj_margin"] for corner in present)
+    lines = ["The model bench holds the model against the whole macro on transistors in the same ngspice start "
+             f"({data['model_label']}), at the 16 common modes of the cmsweep bench at ±100 mV. "
+             "delay_error_pct is the larger relative error of the mean tPLH and the mean tPHL at the common mode "
+             "where it is worst. The block delays are means over both edges and every common mode, and pwd is the "
+             "largest over the common modes of the bench's short pattern.", "", *delay, "",
+             "Offset sigma is given at 0.05, 1.2 and 2.35 V, the estimate from each device's gm and the kit's "
+             "mismatch beside the offset bench's sample sigma where that bench runs. The model's rj is the largest "
+             "of its five .noise common modes, beside the noise bench's whole macro at 1.2 V. The eye is the "
+             "model's PRBS15 at the worst of the 16 common modes.", "", *rest, "",
+             "The error rate is a dual-Dirac estimate for a sampler at the eye's centre, with every edge at the "
+             "worst end of its deterministic jitter and Gaussian random jitter of the rj from .noise. "
+             f"At every corner half the eye is at least {margin:.0f} rj wide, so the estimate only says that the "
+             "eye is open by that many rj."]
+    if record["figure"] == "none":
+        lines += ["", f"The run's report has no figure for the model_delay row, whose status in the run is "
+                      f"{record['status']}, so the figures above are the model bench's own. The row allows "
+                      f"{record['limit']} at every corner and common mode."]
+    else:
+        lines += ["", f"The model_delay row allows {record['limit']} at every corner and common mode. The run's "
+                      f"report gives {record['figure']}, and the row is {record['status']}."]
+    return "\n".join(lines)
 
 
 # plots
@@ -270,6 +347,22 @@ def draw_eye(ax, eye, collections):
     ax.grid(alpha=0.3)
 
 
+MAX_TRACES = 1000
+
+
+def eye_subset(traces, limit=MAX_TRACES):
+    """The traces to draw and a sentence on them: every trace of a short eye; of a long one, the
+    traces that differ by more than 0.1 mV, and every k-th of those when there are still too many."""
+    if len(traces) <= limit:
+        return traces, f"{len(traces)} traces"
+    distinct = np.unique(np.round(traces, 4), axis=0)
+    text = f"its {len(traces)} traces fold onto {len(distinct)} that differ by more than 0.1 mV"
+    if len(distinct) <= limit:
+        return distinct, text + ", and those are drawn"
+    step = math.ceil(len(distinct) / limit)
+    return distinct[::step], text + f", of which every {step}th is drawn"
+
+
 def plot_eye(plt, collections, data, out, run_name):
     model = data["model_eye"]
     panels = 2 if model is not None else 1
@@ -282,12 +375,17 @@ def plot_eye(plt, collections, data, out, run_name):
                       f"out at {TYPICAL}, common mode 1.2 V, ±100 mV, PRBS7", fontsize=8)
     text = f"{TOP}, prbs bench, {TYPICAL}, {len(data['eye'][1])} traces aligned on out's own crossings. "
     text += f"Bench eye_width_ps {data['eye_width_ps']:.0f} ps (worst common mode). "
+    eyes = [data["eye"]]
     if model is not None:
-        draw_eye(axes[1], model, collections)
-        axes[1].set_title(f"Model (indrx130.model)\nout at {TYPICAL}, PRBS15, {len(model[1])} traces",
+        x, traces, threshold = model
+        drawn, about = eye_subset(traces)
+        draw_eye(axes[1], (x, drawn, threshold), collections)
+        axes[1].set_title(f"Model (indrx130.model)\nout at {TYPICAL}, common mode 1.2 V, ±100 mV, PRBS15",
                           fontsize=8)
-        text += f"Model: model bench, {TYPICAL}. "
-    eyes = [data["eye"]] + ([model] if model is not None else [])
+        text += (f"Model: model bench, {TYPICAL}, PRBS15 at 1.2 V; {about}. "
+                 f"Model eye_prbs15_width_ps {data['model'][TYPICAL]['figures']['eye_prbs15_width_ps']:.0f} ps "
+                 f"(worst of 16 common modes). ")
+        eyes.append(model)
     low = min(float(np.min(eye[1])) for eye in eyes)
     high = max(float(np.max(eye[1])) for eye in eyes)
     axes[0].set_ylim(low - 0.08 * (high - low), high + 0.08 * (high - low))
@@ -295,6 +393,43 @@ def plot_eye(plt, collections, data, out, run_name):
     foot = caption(fig, text + f"{run_name}. Transistors: {data['label'][0].lower() + data['label'][1:]}.")
     fig.tight_layout(rect=(0, foot, 1, 1))
     save(fig, out / "eye.png")
+    plt.close(fig)
+
+
+def plot_model_delay(plt, data, out, run_name):
+    """Mean tPLH and tPHL of the model over the chain's, against common mode, and the error."""
+    corners = [corner for corner in data["corners"] if data["model"][corner["name"]] is not None]
+    if not corners:
+        print("plots: the run has no model bench; model_delay.png is not drawn", file=sys.stderr)
+        return
+    fig, axes = plt.subplots(1, 3, figsize=(WIDTH_IN, 3.9), gridspec_kw={"width_ratios": [2, 2, 1.3]})
+    for corner in corners:
+        comparison = data["model"][corner["name"]]["comparison"]
+        common = list(comparison)
+        colour = COLOURS.get(corner["name"])
+        for edge, ax in enumerate(axes[:2]):
+            ax.plot(common, [comparison[cm]["chain"][edge] for cm in common], "-", color=colour, lw=1.2,
+                    label=corner_label(corner))
+            ax.plot(common, [comparison[cm]["model"][edge] for cm in common], "o", color=colour, ms=3.5,
+                    mfc="none", mew=0.9)
+        axes[2].plot(common, [comparison[cm]["error_pct"] for cm in common], "o-", color=colour, ms=2.5, lw=0.9)
+    for ax, title in zip(axes[:2], ("mean tPLH", "mean tPHL")):
+        ax.set_title(f"{title}: transistors (lines), model (circles)", fontsize=8)
+        ax.set_xlabel("input common mode (V)")
+        ax.grid(alpha=0.3)
+    axes[0].set_ylabel("mean delay (ps)")
+    axes[0].legend(fontsize=6, loc="lower left")
+    axes[2].set_title("delay_error_pct (at most 15 %)", fontsize=8)
+    axes[2].set_xlabel("input common mode (V)")
+    axes[2].set_ylabel("larger of the two errors (%)")
+    axes[2].set_ylim(bottom=0)
+    axes[2].grid(alpha=0.3)
+    fig.suptitle("Model delay against the transistors, ±100 mV, 300 Mb/s", fontsize=10)
+    foot = caption(fig, f"{TOP}, model bench, {corners_text(corners)}. Model (indrx130.model, built from its block "
+                        f"fixtures) against the whole macro on transistors in the same ngspice start, "
+                        f"{data['model_label']}, over the bench's 17-bit pattern. {run_name}.")
+    fig.tight_layout(rect=(0, foot, 1, 1))
+    save(fig, out / "model_delay.png")
     plt.close(fig)
 
 
@@ -387,6 +522,7 @@ def main(argv=None):
         plot_delay_cm(plt, data, args.out, args.run_name)
         plot_delay_amplitude(plt, data, args.out, args.run_name)
         plot_eye(plt, collections, data, args.out, args.run_name)
+        plot_model_delay(plt, data, args.out, args.run_name)
         plot_supply(plt, data, args.out, args.run_name)
         plot_offset(plt, data, args.out, args.run_name)
         args.datasheet.write_text(text)

@@ -21,15 +21,19 @@ class RunError(Exception):
 FIGURE_LINE = re.compile(r"([A-Za-z_][A-Za-z0-9_]*) = (\S+)")
 
 
-def read_figures(path):
-    """{name: value} of a post.log, where every line that is not blank is `name = value`."""
+def _figure_lines(path, messages=None):
+    """{name: value} of a log whose lines are `name = value`; lines that start with `messages: ` are
+    the command's own messages and are returned apart. Any other line is garbled."""
     path = pathlib.Path(path)
     if not path.is_file():
         raise RunError(f"{path}: no such file")
-    figures = {}
+    figures, said = {}, []
     for number, line in enumerate(path.read_text().splitlines(), start=1):
         line = line.strip()
         if not line:
+            continue
+        if messages and line.startswith(f"{messages}: "):
+            said.append(line[len(messages) + 2:])
             continue
         match = FIGURE_LINE.fullmatch(line)
         if not match:
@@ -45,8 +49,13 @@ def read_figures(path):
             raise RunError(f"{path}:{number}: {name} is printed twice")
         figures[name] = value
     if not figures:
-        raise RunError(f"{path}: no figure")
-    return figures
+        raise RunError(f"{path}: no figure" + (f"; the command said: {'; '.join(said)}" if said else ""))
+    return figures, said
+
+
+def read_figures(path):
+    """{name: value} of a post.log, where every line that is not blank is `name = value`."""
+    return _figure_lines(path)[0]
 
 
 def bench_figures(config_folder, bench, corner):
@@ -127,6 +136,142 @@ def sample_figures(config_folder, bench, corner, count, names):
         for name in names:
             values[name].append(figure(figures, name, path))
     return {name: np.array(column) for name, column in values.items()}
+
+
+# model bench
+
+# the figures of the model bench that the datasheet prints
+MODEL_FIGURES = [
+    "delay_error_pct", "delay_error_worst_cm_v", "block_input_ps", "block_gain_ps", "block_shift_ps",
+    "model_pwd_max_ps", "chain_pwd_max_ps", "offset_sigma_cm005_estimate_mv", "offset_sigma_cm120_estimate_mv",
+    "offset_sigma_cm235_estimate_mv", "rj_estimate_noise_ps", "eye_prbs15_width_ps", "eye_prbs15_width_1e12_ps",
+    "log10_error_rate_estimate",
+]
+COMPARISON_KEYS = ["common_mode_v", "chain_tplh_s", "chain_tphl_s", "model_tplh_s", "model_tphl_s", "error_pct"]
+
+
+def read_command_log(path, bench):
+    """(figures, messages) of a command bench's log: its `name = value` lines, and the lines that it
+    wrote as `BENCH: text`. A log with no figure is the log of a failed command."""
+    return _figure_lines(path, messages=bench)
+
+
+def _alike(a, b):
+    """Equal to the six digits that a command prints."""
+    return abs(a - b) <= 1e-5 * max(abs(a), abs(b)) + 1e-12
+
+
+def _number(value, where):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise RunError(f"{where}: {value!r} is not a number")
+    return float(value)
+
+
+def _model_json(path):
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise RunError(f"{path}: no such file")
+    try:
+        data = json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise RunError(f"{path}: {error}") from None
+    if not isinstance(data, dict):
+        raise RunError(f"{path}: not an object")
+    for key in ("corner", "comparison", "eyes", "figures"):
+        if not isinstance(data.get(key), (str if key == "corner" else dict)):
+            raise RunError(f"{path}: no {key}")
+    return data
+
+
+def _comparison(table, path):
+    """{common mode: {"model": (tPLH, tPHL), "chain": (tPLH, tPHL), "error_pct": e}}, delays in ps."""
+    found = {}
+    for tag, entry in table.items():
+        where = f"{path}: comparison {tag}"
+        if not isinstance(entry, dict) or any(key not in entry for key in COMPARISON_KEYS):
+            raise RunError(f"{where}: not all of {', '.join(COMPARISON_KEYS)}")
+        values = {key: _number(entry[key], f"{where}, {key}") for key in COMPARISON_KEYS}
+        if min(values[key] for key in COMPARISON_KEYS[1:5]) <= 0:
+            raise RunError(f"{where}: a delay that is not positive")
+        common_mode = round(values["common_mode_v"], 4)
+        if common_mode in found:
+            raise RunError(f"{where}: common mode {common_mode} V twice")
+        found[common_mode] = {"model": (values["model_tplh_s"] * 1e12, values["model_tphl_s"] * 1e12),
+                              "chain": (values["chain_tplh_s"] * 1e12, values["chain_tphl_s"] * 1e12),
+                              "error_pct": values["error_pct"]}
+    if not found:
+        raise RunError(f"{path}: an empty comparison")
+    return dict(sorted(found.items()))
+
+
+def read_model(folder, corner):
+    """One corner of the model bench: command.log's figures, held against model.json, the model's and
+    the chain's mean delays by common mode, and the least half eye width over rj of the PRBS15 eyes."""
+    folder = pathlib.Path(folder)
+    log = folder / "command.log"
+    figures, messages = read_command_log(log, "model")
+    missing = [name for name in MODEL_FIGURES if name not in figures]
+    if missing:
+        raise RunError(f"{log}: no figure {', '.join(missing)}")
+    path = folder / "model.json"
+    data = _model_json(path)
+    if data["corner"] != corner:
+        raise RunError(f"{path}: corner {data['corner']}, in the folder of {corner}")
+    stored = data["figures"]
+    odd = sorted(set(stored) ^ set(figures))
+    if odd:
+        raise RunError(f"{path}: {', '.join(odd)} in only one of model.json and command.log")
+    for name, value in figures.items():
+        if not _alike(_number(stored[name], f"{path}: figure {name}"), value):
+            raise RunError(f"{path}: {name} is {stored[name]}, in command.log {value}")
+
+    comparison = _comparison(data["comparison"], path)
+    worst = max(entry["error_pct"] for entry in comparison.values())
+    if not _alike(worst, figures["delay_error_pct"]):
+        raise RunError(f"{path}: largest error_pct {worst:.6g}, delay_error_pct {figures['delay_error_pct']}")
+    for common_mode, entry in comparison.items():
+        tag = f"cm{round(common_mode * 100):03d}"
+        for who in ("model", "chain"):
+            for edge, value in zip(("tplh", "tphl"), entry[who]):
+                name = f"{who}_{edge}_{tag}_ps"
+                if name in figures and not _alike(figures[name], value):
+                    raise RunError(f"{path}: {who} {edge} at {common_mode} V is {value:.6g} ps, "
+                                   f"in command.log {figures[name]}")
+
+    margins = []
+    for common_mode, eye in data["eyes"].items():
+        where = f"{path}: eye at {common_mode} V"
+        if not isinstance(eye, dict) or "width_s" not in eye or "rj_s" not in eye:
+            raise RunError(f"{where}: no width_s or rj_s")
+        width, rj = _number(eye["width_s"], where), _number(eye["rj_s"], where)
+        if rj <= 0:
+            raise RunError(f"{where}: rj {rj} is not positive")
+        margins.append(width / 2 / rj)
+    if not margins:
+        raise RunError(f"{path}: no eye")
+    return {"figures": figures, "messages": messages, "comparison": comparison, "rj_margin": min(margins)}
+
+
+def bench_cells(path):
+    """(extracted cells, schematic cells) of a bench's cells.spice, by the comment line above each
+    cell: `* CELL`, with `* CELL, extracted by the project` before it when it is extracted."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise RunError(f"{path}: no such file")
+    lines = [line.strip() for line in path.read_text().splitlines()]
+    extracted, schematic = [], []
+    for number, line in enumerate(lines):
+        match = re.match(r"\.subckt\s+(\S+)", line, re.I)
+        if not match or number == 0 or lines[number - 1] != f"* {match[1]}":
+            continue
+        cell = match[1]
+        if number >= 2 and lines[number - 2] == f"* {cell}, extracted by the project":
+            extracted.append(cell)
+        else:
+            schematic.append(cell)
+    if not extracted and not schematic:
+        raise RunError(f"{path}: no cell")
+    return extracted, schematic
 
 
 # waveforms

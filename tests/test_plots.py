@@ -7,11 +7,13 @@ import pytest
 
 from indrx130 import prbs
 from indrx130.runfolder import (
-    RunError, current_by_common_mode, delay_by_amplitude, delay_by_common_mode, fold_eye, load_config,
-    read_figures, read_values, replace_generated, row_records, rows_markdown, sample_figures)
+    RunError, bench_cells, current_by_common_mode, delay_by_amplitude, delay_by_common_mode, fold_eye,
+    load_config, read_command_log, read_figures, read_model, read_values, replace_generated, row_records,
+    rows_markdown, sample_figures)
 from tests import synth
 
 CASES = pytest.root / "tests" / "cases" / "plots"
+MODEL = CASES / "model"
 BIT = 1 / 300e6
 
 
@@ -74,6 +76,103 @@ def test_delay_by_amplitude():
         delay_by_amplitude(read_figures(CASES / "amplitude.log"), "amplitude.log", common_modes=4)
 
 
+# model bench
+
+def test_known_model_folder():
+    model = read_model(MODEL, "tt")
+    assert model["figures"]["delay_error_pct"] == 1.37931
+    assert model["figures"]["log10_error_rate_estimate"] == -334000
+    assert model["messages"] == ["rj_estimate_noise_ps and log10_error_rate_estimate are estimates from .noise"]
+    assert list(model["comparison"]) == [0.05, 1.2, 2.35]
+    assert model["comparison"][1.2]["model"] == pytest.approx((1470, 1500))
+    assert model["comparison"][1.2]["chain"] == pytest.approx((1450, 1500))
+    assert model["comparison"][2.35]["error_pct"] == pytest.approx(100 / 135)
+    # the eye at 1.2 V: 3100 ps wide with 1.25 ps of rj
+    assert model["rj_margin"] == pytest.approx(1240)
+
+
+def test_failed_command_log_fails(tmp_path):
+    (tmp_path / "command.log").write_text("model: model_tran.txt: ends at 6.033e-08 s, before 6.033e-08 s\n")
+    with pytest.raises(RunError, match="ends at"):
+        read_command_log(tmp_path / "command.log", "model")
+    (tmp_path / "command.log").write_text("delay_error_pct = 1.2\nmeasure: something else\n")
+    with pytest.raises(RunError):
+        read_command_log(tmp_path / "command.log", "model")
+
+
+def model_copy(tmp_path, corner="tt"):
+    folder = tmp_path / "model" / corner
+    shutil.copytree(MODEL, folder)
+    data = json.loads((folder / "model.json").read_text())
+    data["corner"] = corner
+    (folder / "model.json").write_text(json.dumps(data))
+    return folder
+
+
+def edit_json(folder, change):
+    data = json.loads((folder / "model.json").read_text())
+    change(data)
+    (folder / "model.json").write_text(json.dumps(data))
+
+
+@pytest.mark.parametrize("fault", [
+    "no command.log", "no model.json", "garbled json", "garbled log", "figure left out", "figure unlike the log",
+    "other corner", "delay not a number", "worst error unlike", "chain unlike the log", "no eye", "rj zero"])
+def test_bad_model_folder_fails(tmp_path, fault):
+    folder = model_copy(tmp_path)
+    log = folder / "command.log"
+    if fault == "no command.log":
+        log.unlink()
+    elif fault == "no model.json":
+        (folder / "model.json").unlink()
+    elif fault == "garbled json":
+        (folder / "model.json").write_text('{"corner": "tt", "comparison": {')
+    elif fault == "garbled log":
+        log.write_text(log.read_text().replace("block_gain_ps = 680.25", "block_gain_ps = 680,25"))
+    elif fault == "figure left out":
+        log.write_text(log.read_text().replace("block_shift_ps = 355\n", ""))
+    elif fault == "figure unlike the log":
+        edit_json(folder, lambda data: data["figures"].update(block_input_ps=505.5))
+    elif fault == "other corner":
+        edit_json(folder, lambda data: data.update(corner="ss_cold"))
+    elif fault == "delay not a number":
+        edit_json(folder, lambda data: data["comparison"]["cm120"].update(model_tplh_s="1.47e-9"))
+    elif fault == "worst error unlike":
+        edit_json(folder, lambda data: data["comparison"]["cm235"].update(error_pct=3.0))
+    elif fault == "chain unlike the log":
+        edit_json(folder, lambda data: data["comparison"]["cm005"].update(chain_tphl_s=1.56e-9))
+    elif fault == "no eye":
+        edit_json(folder, lambda data: data.update(eyes={}))
+    elif fault == "rj zero":
+        edit_json(folder, lambda data: data["eyes"]["1.2"].update(rj_s=0))
+    with pytest.raises(RunError):
+        read_model(folder, "tt")
+
+
+def test_bench_cells(tmp_path):
+    assert bench_cells(MODEL / "cells.spice") == (["indrx130_input"], ["indrx130_gain"])
+    (tmp_path / "cells.spice").write_text("* The cells of bench model\n.subckt lone a b\n.ends\n")
+    with pytest.raises(RunError):
+        bench_cells(tmp_path / "cells.spice")
+    with pytest.raises(RunError):
+        bench_cells(tmp_path / "none.spice")
+
+
+def test_long_eye_drawn_as_its_distinct_traces():
+    plots = load_plots()
+    x, traces, _ = fold_eye(*square(prbs.prbs15(), BIT, 1.2e-9), BIT, points=120)
+    assert len(traces) > 30000
+    drawn, text = plots.eye_subset(traces)
+    # edges at one delay: a trace is high, low, or has one or two edges where a bit changes
+    assert 4 <= len(drawn) <= 8
+    assert f"its {len(traces)} traces fold onto {len(drawn)}" in text
+    few, text = plots.eye_subset(traces[:50])
+    assert len(few) == 50 and text == "50 traces"
+    noisy = traces + np.random.default_rng(1).normal(0, 0.01, traces.shape)
+    drawn, text = plots.eye_subset(noisy, limit=1000)
+    assert 500 < len(drawn) <= 1000 and "every" in text
+
+
 # waveforms
 
 def square(bits, bit_s, delay_s, edge_s=100e-12):
@@ -129,6 +228,7 @@ def test_missing_generated_block_fails():
 # a whole run folder, written from the project's own configurations
 
 CORNERS = ["tt", "ss_cold", "ff_hot", "fs_hot", "sf_cold"]
+MODEL_CORNERS = ["tt", "ss_cold", "ff_hot", "sf_cold"]
 
 
 def write_figures(path, figures):
@@ -205,6 +305,17 @@ def fake_run(root):
                   for k in range(30)]
         report["figures"][f"spec.offset_{tag}"] = float(np.std(values, ddof=1))
     (top / "report.json").write_text(json.dumps(report))
+
+    # the model bench at four corners, none at fs_hot; the noise bench at tt alone
+    values = [line for line in (spec / "values.csv").read_text().splitlines() if not line.startswith("model_delay,")]
+    for corner in MODEL_CORNERS:
+        model_copy(spec, corner)
+        values.append(f"model_delay,{corner},1.37931,%,schematic")
+    (spec / "values.csv").write_text("\n".join(values) + "\n")
+    t, v = square(prbs.prbs7(254), BIT, 1.2e-9)
+    synth.write(spec / "model" / "tt" / "model_eye.txt", {"time": t, "v(inp)": np.full_like(t, 1.25),
+                                                         "v(inn)": np.full_like(t, 1.15), "v(out)": v})
+    write_figures(spec / "noise" / "tt", {"s1_noise_uv": 500, "s1_slope_v_per_ns": 0.5, "rj_ps": 1.0})
     return run, figures
 
 
@@ -226,12 +337,67 @@ def test_collect_reads_a_whole_run(tmp_path):
     assert sorted(data["amplitude"]["tt"]) == [100, 200, 450]
     assert data["pd_ua"]["sf_cold"] == 24
     assert len(data["offset"]["offset_cm235_mv"]) == 30
-    assert data["model_eye"] is None
     assert data["label"].startswith("Input stage extracted")
+    assert data["model"]["fs_hot"] is None
+    assert data["model"]["ff_hot"]["comparison"][0.05]["chain"] == pytest.approx((1500, 1550))
+    assert data["model_label"] == "input stage extracted, gain stage schematic"
+    assert len(data["model_eye"][1]) > 240
+    assert data["rj_bench"] == {"tt": 1.0, "ss_cold": None, "ff_hot": None, "fs_hot": None, "sf_cold": None}
+
+
+def test_model_table(tmp_path):
+    run, _ = fake_run(tmp_path)
+    plots = load_plots()
+    data = plots.collect(run)
+    lines = plots.model_block(data).splitlines()
+    delay = [line for line in lines if line.startswith("| tt |") and " % |" in line][0]
+    assert delay == "| tt | 1.38 % | 1.20 V | 496 ps | 680 ps | 355 ps | 50.0 ps | 50.0 ps |"
+    rest = [line for line in lines if line.startswith("| tt |") and " mV" in line][0]
+    sigmas = ", ".join(f"{data['offset_sigma'][f'offset_{tag}_mv']:.2f}"
+                       for tag in ("cm005", "cm120", "cm235"))
+    assert rest == (f"| tt | 5.20, 3.65, 3.94 mV | {sigmas} mV (30 samples) | 1.25 ps | 1.00 ps | 3100 ps "
+                    "| 3082 ps | -334000 |")
+    assert "| ss_cold | 5.20, 3.65, 3.94 mV | not run at this corner | 1.25 ps | not in this run |" in "\n".join(lines)
+    assert "| fs_hot | " + " | ".join(["not in this run"] * 7) + " |" in lines
+    assert "at least 1240 rj wide" in lines[-3]
+
+
+def test_run_without_the_model_bench(tmp_path):
+    run, _ = fake_run(tmp_path)
+    spec = run / "indrx130" / "spec"
+    shutil.rmtree(spec / "model")
+    values = spec / "values.csv"
+    values.write_text("".join(line + "\n" for line in values.read_text().splitlines()
+                              if not line.startswith("model_delay,")))
+    plots = load_plots()
+    data = plots.collect(run)
+    assert data["model_eye"] is None and data["model_label"] is None
+    assert plots.model_block(data).startswith("The model bench is not in this run, at any corner.")
+
+
+def test_model_on_other_netlists_fails(tmp_path):
+    run, _ = fake_run(tmp_path)
+    cells = run / "indrx130" / "spec" / "model" / "ff_hot" / "cells.spice"
+    cells.write_text(cells.read_text().replace("* indrx130_input, extracted by the project\n", ""))
+    with pytest.raises(RunError):
+        load_plots().collect(run)
+
+
+def test_model_row_unlike_the_bench_fails(tmp_path):
+    run, _ = fake_run(tmp_path)
+    values = run / "indrx130" / "spec" / "values.csv"
+    values.write_text(values.read_text().replace("model_delay,ff_hot,1.37931", "model_delay,ff_hot,1.5"))
+    plots = load_plots()
+    with pytest.raises(RunError):
+        plots.model_block(plots.collect(run))
+    values.write_text(values.read_text() + "model_delay,fs_hot,1.0,%,schematic\n")
+    with pytest.raises(RunError):
+        plots.model_block(plots.collect(run))
 
 
 @pytest.mark.parametrize("missing", ["cmsweep/fs_hot/post.log", "prbs/tt/prbs.txt", "wake/ss_cold/post.log",
-                                     "offset/tt_sample_30/post.log", "values.csv"])
+                                     "offset/tt_sample_30/post.log", "values.csv", "model/ff_hot/command.log",
+                                     "model/tt/model_eye.txt", "model/sf_cold/cells.spice", "noise/tt/post.log"])
 def test_collect_fails_on_a_missing_file(tmp_path, missing):
     run, _ = fake_run(tmp_path)
     (run / "indrx130" / "spec" / missing).unlink()
@@ -287,22 +453,17 @@ def test_garbled_values_fail(tmp_path):
 def test_plots_drawn(tmp_path):
     pytest.importorskip("matplotlib")
     run, _ = fake_run(tmp_path)
-    model = run / "indrx130" / "spec" / "model" / "tt"
-    model.mkdir(parents=True)
-    t, v = square(prbs.prbs7(254), BIT, 1.2e-9)
-    synth.write(model / "model_eye.txt", {"time": t, "v(inp)": np.full_like(t, 1.25),
-                                          "v(inn)": np.full_like(t, 1.15), "v(out)": v})
-    (model / "model.json").write_text("{}")
     sheet = tmp_path / "datasheet.md"
     shutil.copy(pytest.root / "doc" / "datasheet.md", sheet)
     out = tmp_path / "doc"
     code = load_plots().main([str(run), "--run", "check run", "--out", str(out), "--datasheet", str(sheet)])
     assert code == 0
-    for name in ("delay_cm", "delay_amplitude", "eye", "supply_current", "offset"):
+    for name in ("delay_cm", "delay_amplitude", "eye", "model_delay", "supply_current", "offset"):
         size = (out / f"{name}.png").stat().st_size
         assert 0 < size < 80 * 1024
     text = sheet.read_text()
     assert "from the check run" in text and "`core_stress` | locked" in text
+    assert "| sf_cold | 1.38 % | 1.20 V |" in text
 
 
 def test_script_fails_on_a_missing_run(tmp_path):
