@@ -251,6 +251,102 @@ blocks on the schematic, whose figures are in the corner table below.
        design) the growth stays 43 to 58 ps, so the tail nodes' capacitance is not its cause.
        ``amplitude_growth`` stays pending.
 
+Stability of the wake boosters
+------------------------------
+
+The specification asks that each feedback loop's stability be shown. The wake booster on each P
+bias line is one. Its figures come from single runs of the booster bench, one corner at a time
+(``signoff sim signoff/indrx130.toml booster --corner C --out build/w/booster``), with the input
+stage and the detector as their extracted netlists (capacitance only) and the bias cell on the
+schematic. The bench has not yet been part of a whole CI run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 6 25 42
+
+   * - ID
+     - Failing case
+     - Severity
+     - What was done
+     - Test or run, and what it showed
+   * - booster_stability
+     - The wake booster on each P line is a local feedback loop (gain 32 on vbpi, 16 on vbpd)
+       whose settling only the wake bench's time to 95 % showed; no step run of the booster
+       alone had been made.
+     - minor
+     - The booster bench (``benches/booster.sp``): two bias cells, each loaded by the extracted
+       input stage and detector, inputs static at ±100 mV and 0.05 or 2.35 V common mode. Each
+       line gets the wake step and then a 2 ns current pulse (150 uA into vbpi, 70 uA into
+       vbpd) that lifts it 0.42 to 0.57 V and turns its booster on. Own rows booster_settle
+       (within 1 % of the wake step, 10 to 14 mV, at most 10 ns, after R12) and
+       booster_overshoot (at most 10 %, about what a second-order loop with 60 degrees of phase
+       margin gives). No loop-gain run: the loop cannot be broken without changing the bias
+       cell, and at the settled point the booster is off, so a small-signal run shows the diode
+       alone.
+     - Both rows missed at all five corners (table below): booster_settle 18.04 to 25.63 ns,
+       worst vbpi's wake at 0.05 V and fs_hot; booster_overshoot 14.37 to 31.98 %, worst
+       vbpd's wake at ff_hot. Each line passes through its band once and does not ring; it
+       overshoots and then returns slowly. Cause in ``doc/failures.md``; both rows are pending.
+       ``tests/test_booster.py`` passes. The planted fault
+       ``tests/faults/booster_threshold_at_final.patch`` (threshold sinks four times wider) was
+       run by hand, not as a ``[[fault]]`` entry, on a copy of the project: ``rsync -a --exclude
+       build/w --exclude .git ./ /tmp/booster-fault && cd /tmp/booster-fault && patch -p1 <
+       tests/faults/booster_threshold_at_final.patch && signoff sim signoff/indrx130.toml
+       booster --corner tt --out build/w/booster``. The lines never settle (a relaxation cycle
+       of about 25 mV peak to peak every 15 to 22 ns), the measure stops with "not settled at
+       60.0 ns" and both rows get no figure, against 20.54 ns and 22.82 % without the fault.
+       The wake bench on the same copy at tt still met its rows (wake 10.09 ns, vbpi to 95 % in
+       8.44 ns).
+
+Each cell gives the settling time in ns and the overshoot in percent of the step, the worse of
+the two common modes; a pulse is timed from its end.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - vbpi wake
+     - vbpi pulse
+     - vbpd wake
+     - vbpd pulse
+     - Passes through the band, most
+     - booster_settle, ns / booster_overshoot, %
+   * - tt
+     - 20.54 / 17.7
+     - 15.99 / 11.5
+     - 9.67 / 22.8
+     - 10.86 / 3.8
+     - 1
+     - 20.54 / 22.82
+   * - ss_cold
+     - 19.24 / 10.5
+     - 13.29 / 6.1
+     - 8.47 / 15.0
+     - 7.94 / 0.1
+     - 1
+     - 19.24 / 14.97
+   * - ff_hot
+     - 21.81 / 26.4
+     - 19.64 / 17.3
+     - 12.12 / 32.0
+     - 12.72 / 9.8
+     - 1
+     - 21.81 / 31.98
+   * - fs_hot
+     - 25.63 / 21.5
+     - 19.22 / 9.6
+     - 12.10 / 25.9
+     - 12.80 / 4.6
+     - 1
+     - 25.63 / 25.92
+   * - sf_cold
+     - 18.04 / 9.8
+     - 12.04 / 7.9
+     - 7.86 / 14.4
+     - 6.60 / 1.3
+     - 1
+     - 18.04 / 14.37
+
 Corner results of the whole CI run, drawn blocks extracted
 ---------------------------------------------------------
 

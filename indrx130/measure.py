@@ -613,6 +613,84 @@ def jitter(tran_path, noise_path, start_s):
             "rj_ps": noise / abs(slope) * 1e12}
 
 
+def booster(path, tags, threshold, lines=(("vbpi", "zpi"), ("vbpd", "zpd")),
+            pulses=(("vbpi", 60e-9, 62.1e-9), ("vbpd", 100e-9, 102.1e-9)), stop_s=140e-9,
+            fraction=0.01, tail_s=2e-9, trip_v=0.2):
+    """Settling of each P bias line of each bias cell after its wake step (pd falling) and after a
+    current pulse into the settled line (benches/booster.sp).
+
+    Each line's final value is its mean over the last tail_s before the first pulse, and its band
+    is fraction of its wake step around it. For each step the line settles when it stays in the
+    band (from pd's fall, or from the pulse's end); the overshoot is its largest excursion past
+    the final value, away from where the step started, in percent of the step; crossings counts
+    its passes through the band from one side to the other. A pulse must turn the line's booster
+    on (its sense node falls by trip_v or more) and the line must come back to its final value."""
+    columns = ["v(pd)"]
+    for tag in tags:
+        for line, sense in lines:
+            columns += [f"v({line}_{tag})", f"v(xbias_{tag}.{sense})"]
+    data = read_wrdata(path, columns, stop_s)
+    t = data["scale"]
+    falls = [x for x, way in zip(*crossings(t, data["v(pd)"], threshold)) if way < 0]
+    if not falls:
+        raise MeasureError("pd never falls")
+    starts = sorted(start for _, start, _ in pulses)
+    if falls[0] >= starts[0]:
+        raise MeasureError(f"pd falls at {falls[0] * 1e9:.2f} ns, after the first pulse")
+    figures, worst = {}, {}
+    for tag in tags:
+        for line, sense in lines:
+            v = data[f"v({line}_{tag})"]
+            z = data[f"v(xbias_{tag}.{sense})"]
+            rest = (t >= starts[0] - tail_s) & (t <= starts[0])
+            final = float(np.mean(v[rest]))
+            wake_step = float(sample(t, v, falls[0])) - final
+            if abs(wake_step) < 0.1:
+                raise MeasureError(f"{line}_{tag}: wake step of {wake_step * 1e3:.1f} mV")
+            band = fraction * abs(wake_step)
+            events = [("wake", falls[0], starts[0])]
+            for pulsed, start, end in pulses:
+                if pulsed == line:
+                    following = [s for s in starts if s > start] + [stop_s]
+                    events.append(("pulse", end, following[0]))
+                    inside = (t >= start) & (t <= following[0])
+                    dip = float(np.mean(z[rest])) - float(np.min(z[inside]))
+                    if dip < trip_v:
+                        raise MeasureError(f"{line}_{tag}: the pulse did not trip the booster "
+                                           f"({sense} fell {dip:.3f} V)")
+                    figures[f"pulse_{line}_{tag}_trip_v"] = dip
+            for event, begin, end in events:
+                key = f"{event}_{line}_{tag}"
+                inside = (t >= begin) & (t <= end)
+                times, error = t[inside], v[inside] - final
+                step = float(sample(t, v, begin)) - final
+                if abs(step) < 5 * band:
+                    raise MeasureError(f"{key}: a step of {step * 1e3:.1f} mV")
+                if np.ptp(error[times >= end - tail_s]) > band:
+                    raise MeasureError(f"{key}: not settled at {end * 1e9:.1f} ns")
+                side = np.where(error > band, 1, np.where(error < -band, -1, 0))
+                outside = np.nonzero(side)[0]
+                settle = 0.0
+                if len(outside):
+                    last = outside[-1]
+                    if last == len(times) - 1:
+                        raise MeasureError(f"{key}: outside the band at {end * 1e9:.1f} ns")
+                    # band edge crossed between the last sample outside and the next
+                    fraction_in = (side[last] * band - error[last]) / (error[last + 1] - error[last])
+                    settle = times[last] + fraction_in * (times[last + 1] - times[last]) - begin
+                past = max(0.0, float(np.max(-error * np.sign(step))))
+                found = {"settle_max_ns": settle * 1e9, "overshoot_max_pct": past / abs(step) * 100,
+                         "crossings_max": int(np.count_nonzero(np.diff(side[outside])))}
+                for name, value in found.items():
+                    figures[f"{key}_{name.replace('_max', '')}"] = value
+                    if value >= worst.get(name, (-1.0, ""))[0]:
+                        worst[name] = (value, key)
+    for name, (value, key) in worst.items():
+        print(f"booster: {name} {value:.6g} in {key}", file=sys.stderr)
+        figures[name] = value
+    return figures
+
+
 NOISE_EDGE_S = 1e-9
 WAKE_LINES = ["xrx.vbni", "xrx.vbpi", "xrx.vbnd", "xrx.vbpd", "xrx.vbng"]
 
@@ -621,7 +699,7 @@ WAKE_LINES = ["xrx.vbni", "xrx.vbpi", "xrx.vbnd", "xrx.vbpd", "xrx.vbng"]
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("bench", choices=["prbs", "prbs500", "edges", "cmsweep", "amplitude", "offset", "wake",
-                                          "cmstep", "stress", "noise", "detect"])
+                                          "cmstep", "stress", "noise", "detect", "booster"])
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
     parser.add_argument("--nodes", default="", help="stress: node names, comma-separated, groups split by ;")
     parser.add_argument("--watch", default="",
@@ -661,6 +739,8 @@ def main(argv=None):
             figures = jitter(folder / "noise_tran.txt", folder / "noise_total.txt", NOISE_EDGE_S)
         elif args.bench == "detect":
             figures = detect(folder / "detect.txt", DETECT_RAMPS, DETECT_STOP_S)
+        elif args.bench == "booster":
+            figures = booster(folder / "booster.txt", ["cm005", "cm235"], threshold)
         else:
             groups = [[node for node in group.split(",") if node] for group in args.nodes.split(";")]
             if not groups or any(len(group) < 2 for group in groups):

@@ -9,6 +9,15 @@ Each failure met while building indrx130, with its cause and its fix. Figures ar
 - Cause: a diode-connected line charged by its own final current slows down as it nears its value.
 - Fix: a wake booster on each P line (`indrx130_bias`, devices XSEP*, XLP*, XZP*, XYP*, XVP*, XBP*): a sense finger compares the line's current with about 5 uA and, while it is below, pulls the line down through a gain of 32; near the final value it turns itself off. With it, wake reads 3.42 ns at tt (`signoff sim signoff/indrx130.toml wake --corner tt`, schematic).
 
+### P lines: the wake boosters overshoot, and the lines settle slowly (pending)
+- Seen: in the booster bench (bias cell with the extracted input stage and detector, `signoff sim signoff/indrx130.toml booster --corner C --out build/w/booster`) each P line passes its final value by 9.8 to 32.0 % of its wake step and then comes back slowly. To within 1 % of the wake step vbpi takes 18.04 to 25.63 ns after pd falls, worst at 0.05 V common mode and fs_hot, against 10 ns; vbpd takes 7.86 to 12.12 ns but overshoots most, 31.98 % at ff_hot. After a current pulse into the settled line vbpi takes 12.04 to 19.64 ns. No line rings: each passes through its band once.
+- Cause, in three parts, each shown by a diagnostic change in a scratch copy of the bench or the bias cell at tt (figures of the booster bench; none kept):
+  1. The booster's gain against its lag. The booster keeps pulling after the sense current has passed its threshold, while its inner nodes zp* and wp* turn round, and at gain 32 (vbpi) or 16 (vbpd) that is enough to carry the line past its final value. With XBPI and XBPD half as wide the largest overshoot is 13.1 % (vbpd) and 6.1 % (vbpi), against 22.8 %; with XBPI twice as wide vbpi overshoots 31.7 %.
+  2. The return is one-sided. The booster only pulls down, so the line comes back from below through its diode alone, and against the booster's leftover current: wp* discharges through its own diode XVP*, whose current fades as wp* nears threshold (wpi 0.90 V at 13 ns and 0.71 V at 20 ns), so XBP* keeps sinking a few uA for tens of ns. A 100 kohm bleed from each wp* to vss brings vbpi's wake at 2.35 V from 16.36 to 8.66 ns.
+  3. At 0.05 V common mode the input stage's P tail drain icp swings between 0.95 and 2.85 V during the first 20 ns of the wake, as the stage and the detector come up, and couples into vbpi through the tail's gate-drain capacitance (xtp is 160 um wide): vbpi dips a second time, from 2.050 to 2.022 V between 18 and 24 ns. With icp held at its settled 1.637 V by an ideal source, vbpi's wake at 0.05 V settles in 18.36 against 20.54 ns, and in 10.48 ns with the half-width XBP* as well.
+- The wake bench's time to 95 % (5.10 to 12.62 ns in the last whole CI run) reads a band five times wider, 50 to 70 mV, so most of the slow return fell inside it.
+- Status: booster_settle and booster_overshoot stay in `signoff/pending` with these figures. A repair would take less booster gain or a faster turn-off of wp*, together with the icp swing at wake; none has been tried in the product.
+
 ### pd3 came from the weak side of the level-shifting latch
 - Seen: the shifted power-down signal pd3 followed pd's fall slowly, so the bias branches were released late.
 - Cause: pd3 was taken from the latch side pulled up by a weak PMOS (l = 2 um).
