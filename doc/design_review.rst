@@ -287,6 +287,16 @@ schematic. The bench has not yet been part of a whole CI run.
        worst vbpi's wake at 0.05 V and fs_hot; booster_overshoot 14.37 to 31.98 %, worst
        vbpd's wake at ff_hot. Each line passes through its band once and does not ring; it
        overshoots and then returns slowly. Cause in ``doc/failures.md``; both rows are pending.
+       Three recorded attempts on the bias cell are listed there, and none was kept. The third
+       (a charge return on iref against the kick of the master's gates at wake, thresholds at
+       three quarters of the final sense current, lower gain, bleeds on wp*) met
+       booster_overshoot at all five corners, 2.27 to 6.99 % (single runs, ``signoff sim
+       signoff/indrx130.toml booster --corner C --out build/w/booster_fix/attempt3_C``,
+       schematic bias cell). It left booster_settle at 26.09 to 36.49 ns, vbpi's wake at 0.05 V,
+       and delayed the wake at fs_hot from 10.09 to 16.75 ns. What limits booster_settle is the
+       input stage's cascode bias vcas, which takes about 40 ns to come up at wake: with vcas
+       held at its settled value in a scratch copy, the third attempt settled in 7.38 to
+       11.27 ns at tt, ff_hot and fs_hot.
        ``tests/test_booster.py`` passes. The planted fault
        ``tests/faults/booster_threshold_at_final.patch`` (threshold sinks four times wider) was
        run by hand, not as a ``[[fault]]`` entry, on a copy of the project: ``rsync -a --exclude

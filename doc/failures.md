@@ -11,12 +11,29 @@ Each failure met while building indrx130, with its cause and its fix. Figures ar
 
 ### P lines: the wake boosters overshoot, and the lines settle slowly (pending)
 - Seen: in the booster bench (bias cell with the extracted input stage and detector, `signoff sim signoff/indrx130.toml booster --corner C --out build/w/booster`) each P line passes its final value by 9.8 to 32.0 % of its wake step and then comes back slowly. To within 1 % of the wake step vbpi takes 18.04 to 25.63 ns after pd falls, worst at 0.05 V common mode and fs_hot, against 10 ns; vbpd takes 7.86 to 12.12 ns but overshoots most, 31.98 % at ff_hot. After a current pulse into the settled line vbpi takes 12.04 to 19.64 ns. No line rings: each passes through its band once.
-- Cause, in three parts, each shown by a diagnostic change in a scratch copy of the bench or the bias cell at tt (figures of the booster bench; none kept):
+- Cause, in five parts, each shown by a diagnostic change in a scratch copy of the bench, the bias cell or the input stage, at tt unless a corner is named (figures of the booster bench, none kept):
   1. The booster's gain against its lag. The booster keeps pulling after the sense current has passed its threshold, while its inner nodes zp* and wp* turn round, and at gain 32 (vbpi) or 16 (vbpd) that is enough to carry the line past its final value. With XBPI and XBPD half as wide the largest overshoot is 13.1 % (vbpd) and 6.1 % (vbpi), against 22.8 %; with XBPI twice as wide vbpi overshoots 31.7 %.
   2. The return is one-sided. The booster only pulls down, so the line comes back from below through its diode alone, and against the booster's leftover current: wp* discharges through its own diode XVP*, whose current fades as wp* nears threshold (wpi 0.90 V at 13 ns and 0.71 V at 20 ns), so XBP* keeps sinking a few uA for tens of ns. A 100 kohm bleed from each wp* to vss brings vbpi's wake at 2.35 V from 16.36 to 8.66 ns.
   3. At 0.05 V common mode the input stage's P tail drain icp swings between 0.95 and 2.85 V during the first 20 ns of the wake, as the stage and the detector come up, and couples into vbpi through the tail's gate-drain capacitance (xtp is 160 um wide): vbpi dips a second time, from 2.050 to 2.022 V between 18 and 24 ns. With icp held at its settled 1.637 V by an ideal source, vbpi's wake at 0.05 V settles in 18.36 against 20.54 ns, and in 10.48 ns with the half-width XBP* as well.
+  4. The master's gates are kicked at wake. As the followers XFN* and the P branch cascodes XKP* come on, their sources rise and their gates give charge to iref: at tt iref rose from 2.29 to 3.17 V and ng from 1.00 to 1.35 V for about 2 ns, so every mirror on ng, the branch sinks XOP* and the threshold sinks XLP* included, carried several times its current just while the boosters should turn off. With ng of XOP* and XLP* held at its settled value by an ideal source, the wake overshoots fell to 6.0 to 7.8 %, and the booster took 5 ns to turn on, since its threshold sink alone then discharges zp*. With the kick left in, vbpd still overshot 10.6 % with its booster's gain cut to 4 and a bleed on wpd.
+  5. The input stage's cascode bias wakes slowly. Its node vcas is charged only by xbp, two unit fingers on vbpi, and with the cascodes' gates it took about 40 ns to rise from 0.2 to 1.46 V at tt (attempt 1 below). Until it is up the P pair's drains have no path, so icp rises towards vdd3 and falls again as vcas arrives (part 3), and the keepers' drains move with it. With vcas held at its settled value by an ideal source in a scratch copy of the extracted input stage, attempt 3 below settled in 9.09 ns at tt, 7.38 ns at ff_hot and 11.27 ns at fs_hot, against 30.71, 31.77 and 36.49 ns. While vbpi is low xbp carries several times its current, so the large overshoot of the circuit as it stands charged vcas sooner. This is why every attempt that tidied vbpi settled later at 0.05 V.
 - The wake bench's time to 95 % (5.10 to 12.62 ns in the last whole CI run) reads a band five times wider, 50 to 70 mV, so most of the slow return fell inside it.
-- Status: booster_settle and booster_overshoot stay in `signoff/pending` with these figures. A repair would take less booster gain or a faster turn-off of wp*, together with the icp swing at wake; none has been tried in the product.
+- Attempts, three recorded, each on the bias cell alone:
+  1. A charge return on iref, XQIREF (w = 4, l = 7 um, gate on iref, drain and source on pd3, so that its channel forms as pd3 falls and takes back the charge of part 4), threshold sinks XLP* of one unit finger (10 uA), XYP* of gain 2 (w = 4 um), XBPI of gain 4 (w = 8 um), XBPD of gain 2 (w = 4 um), and a 2.5 uA bleed from ng on each wp* (w = 1, l = 1 um). The booster bench's tt deck from `signoff sim signoff/indrx130.toml booster --corner tt --out build/w/booster_fix/base_tt`, rerun by ngspice with this bias cell in `build/w/booster_fix/attempt1/tt`, read booster_settle 32.57 ns (vbpi's wake at 0.05 V) and booster_overshoot 3.61 %. All other steps settled within 11.72 ns, the slowest vbpi's wake at 2.35 V, which came down from above its final value once the booster had tripped.
+  2. As 1, with XLP* of 1.5 unit fingers (15 uA, three quarters of the sense current at the final value) so that the booster trips nearer the final value, and XBPD of gain 1.5 (w = 3 um). With `signoff sim signoff/indrx130.toml booster --corner C --out build/w/booster_fix/attempt2_C`, booster_settle read 29.12 ns at tt, 29.65 ns at ff_hot and 26.49 ns at ss_cold, each time vbpi's wake at 0.05 V. booster_overshoot read 8.70, 12.82 and 5.79 %, worst after vbpi's current pulse. The wake bench at tt (`--out build/w/booster_fix/attempt2_wake_tt`) read wake_ns 6.75 ns and pd_current 22.65 uA.
+  3. As 2, with XBPI of gain 2.5 (w = 5 um, 75 uA at most). booster_overshoot is met at every corner, and every step but vbpi's wake settles within 8.03 ns. Single runs, `signoff sim signoff/indrx130.toml booster --corner C --out build/w/booster_fix/attempt3_C` and `wake --corner C --out build/w/booster_fix/attempt3_wake_C`:
+
+     | Corner | booster_settle, ns | booster_overshoot, % | wake_ns | pd_current_ua |
+     |---|---|---|---|---|
+     | tt | 30.71 | 3.52 | 6.75 | 22.65 |
+     | ss_cold | 27.78 | 2.60 | 6.75 | 21.59 |
+     | ff_hot | 31.77 | 6.99 | 6.75 | 23.86 |
+     | fs_hot | 36.49 | 4.44 | 16.75 | 21.49 |
+     | sf_cold | 26.09 | 2.27 | 6.75 | 22.31 |
+
+     booster_settle is vbpi's wake at 0.05 V at each corner; at 2.35 V that wake took 26.84 ns at ff_hot, 12.38 ns at fs_hot and 10.09 ns at tt. The wake at fs_hot came two bits later than the 10.09 ns of the circuit as it stands (`signoff sim signoff/indrx130.toml wake --corner fs_hot --out build/w/booster_fix/base_wake_fs_hot`): vbni took 7.44 against 1.92 ns to 95 %, because the charge return also removes the rise of iref that drove the followers at wake. The two higher thresholds add 20 uA to the awake current by design, which no run measured.
+- prbs was not run for any attempt, and attempts 1 and 2 were not run at the other corners.
+- Status: none was kept, since each made booster_settle worse at every corner run, and attempt 3 also delayed the wake at fs_hot. The bias cell is the one before the attempts, and the planted fault patch is unchanged. booster_settle and booster_overshoot stay in `signoff/pending`. booster_settle can't be met from the bias cell while vcas takes about 40 ns to wake. The next step is a faster wake of vcas in the input stage, after which attempt 3's bias cell is the candidate to run again.
 
 ### pd3 came from the weak side of the level-shifting latch
 - Seen: the shifted power-down signal pd3 followed pd's fall slowly, so the bias branches were released late.
