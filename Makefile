@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all build layout pngs sim test pytest signoff review clean
+.PHONY: all build layout pngs sim test pytest signoff review crossings clean
 
 all: build layout
 
@@ -50,10 +50,16 @@ signoff: build layout
 
 test: pytest signoff
 
-# design-review runs outside CI: R1 (shift block alone), R3 (input stage with the detector) and
-# B7 (input stage alone against input amplitude)
+# design-review runs outside CI: R1 (shift block alone), R3 (input stage with the detector), R5
+# (gain stage tail), R7 (gain stage and shifter alone) and B7 (input stage alone against input
+# amplitude)
 review:
 	benches/review/run_cases.sh
+
+# design-review runs outside CI: cmsweep and stress at the supply and temperature combinations
+# that the five corners leave out, each in its folder under build/crossings
+crossings: build layout
+	benches/review/crossings.sh
 
 clean:
 	rm -rf build

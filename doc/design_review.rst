@@ -8,7 +8,8 @@ again without simulation. A third review read the first cut, the whole receiver 
 corners on the schematic, with a few simulations of its own. Each table keeps each finding, its
 severity, the fix carried by the design, and the test or run that covers it, with what that
 showed. In the first two tables figures come from the first cut's schematic, before any block
-was drawn, unless a cell says otherwise; in the third, each figure names its run and netlist.
+was drawn, unless a cell says otherwise; in the third and fourth, each figure names its run and
+netlist.
 "Not run yet" means what it says.
 
 Severity: *major* means a row of the specification could fail or pass wrongly; *minor* means a
@@ -78,8 +79,16 @@ First review
        headroom at ss_cold.
      - major
      - Single-device gain tail; input-stage P loads at L of 0.5 to 0.8 um.
-     - Not run yet: block delays at all five corners against the plan's table, and the gain
-       tail's Vds at ss_cold and fs_hot. The whole-chain delay at every corner is in the CI run.
+     - ``benches/review/r5_gain_tail.sp`` through ``benches/review/run_cases.sh`` (``make
+       review``), input stage, detector and gain stage on the schematic with unit bias diodes
+       from ideal 10 uA sources, an op at 0.05, 1.2 and 2.35 V common mode, each with 0.1 V
+       differential (legs as in R3) and balanced. The gain tail's Vds is 0.415 to 0.517 V at
+       ss_cold and 0.703 to 0.798 V at fs_hot, and its Vds - Vdsat 0.278 to 0.381 V and 0.496
+       to 0.591 V, least at 0.05 V balanced. At the other corners the least Vds - Vdsat is
+       0.397 V (sf_cold), 0.692 V (tt) and 1.131 V (ff_hot). The tail carries 165 to 184 uA,
+       and s1 sits at 1.52 to 1.58 V at ss_cold, 1.80 to 1.87 V at fs_hot. Gain stage and
+       shifter together: R7. Not run yet: each block's own delay at all five corners against
+       the plan's table. The whole-chain delay at every corner is in the CI run.
    * - R6
      - A wake ending in a zero run reads 20 ns early; an ideal iref into an opened path drives
        the pin far above vdd3.
@@ -93,10 +102,24 @@ First review
    * - R7
      - A single-ended gain stage leaves 150 to 300 ps of pulse-width distortion.
      - major
-     - Symmetrical OTA with rail-to-rail s2 about vdd3/2; its NMOS mirror output at 0.9 of its
-       diode against the systematic offset.
+     - Symmetrical OTA with rail-to-rail s2 about vdd3/2; its mirrors cascoded at equal Vds
+       against the systematic offset (B4, in place of the first cut's 0.9 width trim).
      - edges with 10 mismatch samples at tt: pwd_max 22.9 to 97.1 ps (``signoff sim`` at tt).
-       Not run yet: gain and shifter alone at all corners and at vdd3 of 3.0 and 3.6 V.
+       Gain and shifter alone: ``benches/review/r7_gain_shift.sp`` (``make review``),
+       schematic, bias from unit diodes, s1p - s1n of ±0.25 V with 150 ps edges through
+       1.1 kOhm a leg (the s1 node's resistance, 0.86 to 1.34 kOhm in the R5 deck), bits
+       01010101 1100 111000, eight ones, eight zeros and 1010 at 300 Mb/s, out into the flop
+       D pin and 4 fF. The s1 common mode is that of the input stage and detector at their
+       operating point in the same deck, balanced at 1.2 V: 1.528 V (sf_cold) to 2.416 V (ff_hot). Mean
+       tPLH / tPHL / tPLH - tPHL from the s1 crossing to out at vdd18/2, seven edges each: tt
+       907 / 986 / -79 ps, ss_cold 898 / 1036 / -137 ps, ff_hot 945 / 988 / -43 ps, fs_hot
+       992 / 1055 / -63 ps, sf_cold 880 / 1055 / -174 ps, tt at vdd3 3.0 V 922 / 998 / -76
+       ps, tt at 3.6 V 900 / 981 / -82 ps. The fall is the slower edge in every case, vdd3
+       moves the difference by 6 ps at tt, and the edges of each kind span at most 10.1 ps
+       over the pattern. The mean of the two edges, 0.94 to 1.02 ns, is near the plan's
+       1.0 ns for the two blocks. The planted fault ``tests/faults/gain_weak_pulldown.patch``
+       (the NMOS mirror's output at half width, on a copy) reads tPHL 1386 ps and tPLH - tPHL
+       -616 ps at tt.
    * - R8
      - The CI budget left out half of what CI runs.
      - minor
@@ -250,6 +273,87 @@ blocks on the schematic, whose figures are in the corner table below.
        to 59 ps. With ideal tail currents in place of both tail devices (a diagnostic, not a
        design) the growth stays 43 to 58 ps, so the tail nodes' capacitance is not its cause.
        ``amplitude_growth`` stays pending.
+
+Crossings of the corners
+------------------------
+
+The five corners leave some supply and temperature combinations out. ``benches/review/crossings.sh``
+(``make crossings``, outside CI) runs the two shortest whole-macro benches, cmsweep and stress,
+at six of them, each as ``signoff sim signoff/indrx130.toml BENCH --corner CORNER --at vdd=V3
+--at vdd18=V18 --at temp=T -j 1 --out OUT/CASE_BENCH``: the corner brings its kit section and
+its res and cap, and ``--at`` sets vdd3, vdd18 and the temperature. signoff reached every case.
+The macro has no kit resistor or capacitor (its extracted wiring is plain capacitance), so the
+res and cap settings move nothing, and passives against transistors need no case of their own.
+The input stage and the detector run as their extracted netlists (capacitance only), the bias,
+gain and shift blocks on the schematic. The runs of this revision were made with OUT set to
+``build/w/crossings`` and took 35.8 CPU minutes (cmsweep 217 to 240 s a run, stress 113 to
+139 s). Each case is judged by the rows these benches carry: receive_cmsweep (0 errors),
+delay_cmsweep (2.2 ns), out_low_unpowered (0 ns) and core_stress (1.98 V). core_stress binds only
+where vdd18 is 1.98 V; where it is 1.62 V, core_vmax is read against vdd18 itself, as how far
+anything is held past the core rail (1.651 to 1.653 V at the locked 1.62 V corners in the CI run).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 6 25 42
+
+   * - ID
+     - Case
+     - Severity
+     - What was done
+     - Run, and what it showed
+   * - C1
+     - ff (fast NMOS and PMOS, res and cap low) at -40 C, vdd3 3.0 V, vdd18 1.62 V: fast and
+       cold at the low supplies.
+     - major
+     - Nothing yet: the cause is in ``doc/failures.md``, and ``crossings`` stays pending.
+     - ``--corner ff_hot --at vdd=3.0 --at vdd18=1.62 --at temp=-40`` (ff_cold_cmsweep,
+       ff_cold_stress). cmsweep 0 errors, tpd_max 1.402 ns. stress out_high_vdd3_low_ns
+       3.64 ns, over its 0 ns: in the macro whose vdd18 comes up first, hold falls at vdd18
+       1.2 V with vdd3 still at 0 and rises again only at 26.2 ns, and out is high meanwhile.
+       core_vmax 1.6304 V, 10 mV past vdd18; core_vpeak 1.809 V.
+   * - C2
+     - ss (slow NMOS and PMOS, res and cap high) at 100 C, vdd3 3.6 V, vdd18 1.98 V: slow and
+       hot at the high supplies.
+     - major
+     - None new: the events are those of ``core_stress`` at ff_hot, pending with their
+       attempts in ``doc/failures.md``.
+     - ``--corner ss_cold --at vdd=3.6 --at vdd18=1.98 --at temp=100`` (ss_hot_cmsweep,
+       ss_hot_stress). cmsweep 0 errors, tpd_max 1.815 ns. stress out_high_vdd3_low_ns 0 ns;
+       core_vmax 2.0076 V against 1.98 V, buffered to vdd18 at each rise of buffered (its dip
+       under vss, the highest at 380.3 ns in the second macro and 80.3 ns in the first);
+       core_vpeak 2.175 V.
+   * - C3
+     - tt at 27 C, vdd3 3.0 V with vdd18 1.98 V: the lowest vdd3 under the highest vdd18.
+     - major
+     - None new: as C2, and as ``core_stress_mix`` at ff_hot (1.9912 V).
+     - ``--corner tt --at vdd=3.0 --at vdd18=1.98`` (tt_3v0_1v98_cmsweep,
+       tt_3v0_1v98_stress). cmsweep 0 errors, tpd_max 1.599 ns. stress
+       out_high_vdd3_low_ns 0 ns; core_vmax 1.9934 V against 1.98 V, buffered above vdd18 at
+       66.46 ns, as the second macro's hold falls at the end of its vdd3 ramp. The other
+       events over 1.985 V also come at the hold changes (1.9877 V 0.8 ns after hold falls at
+       300.5 ns, 1.9873 V across out after pd rises), and those at the rises of buffered
+       reach 1.9816 V. core_vpeak 2.176 V.
+   * - C4
+     - tt at 27 C, vdd3 3.6 V with vdd18 1.62 V: the highest vdd3 over the lowest vdd18.
+     - none, met
+     - None.
+     - ``--corner tt --at vdd=3.6 --at vdd18=1.62`` (tt_3v6_1v62_cmsweep,
+       tt_3v6_1v62_stress). cmsweep 0 errors, tpd_max 1.613 ns. stress
+       out_high_vdd3_low_ns 0 ns; core_vmax 1.6559 V, 36 mV past vdd18; core_vpeak 1.826 V.
+   * - C5
+     - fs (slow NMOS, fast PMOS) at -40 C, vdd3 3.0 V, vdd18 1.62 V.
+     - none, met
+     - None.
+     - ``--corner fs_hot --at temp=-40`` (fs_cold_cmsweep, fs_cold_stress). cmsweep 0
+       errors, tpd_max 1.421 ns. stress out_high_vdd3_low_ns 0 ns; core_vmax 1.6350 V, 15 mV
+       past vdd18; core_vpeak 1.810 V.
+   * - C6
+     - sf (fast NMOS, slow PMOS) at 100 C, vdd3 3.0 V, vdd18 1.62 V.
+     - none, met
+     - None.
+     - ``--corner sf_cold --at temp=100`` (sf_hot_cmsweep, sf_hot_stress). cmsweep 0 errors,
+       tpd_max 1.903 ns, the largest of the six cases and 0.30 ns under its limit. stress
+       out_high_vdd3_low_ns 0 ns; core_vmax 1.6708 V, 51 mV past vdd18; core_vpeak 1.810 V.
 
 Corner results of the whole CI run, drawn blocks extracted
 ---------------------------------------------------------

@@ -41,6 +41,12 @@ Each failure met while building indrx130, with its cause and its fix. Figures ar
   3. The same with a PMOS of 0.5 or 1 um on buffered gated by releaseb, to cancel Xholdp's gate edge at the hold changes: 1.98901 and 1.98904 V, stress_mix 1.99006 and 1.9900 V: no change, so the event 0.7 ns after hold falls is not Xholdp's gate kick. Not kept.
 - Status: the row and core_stress_mix stay in `signoff/pending` with the figure of the circuit as it stands until the whole specification is built. The cause of the events at the hold changes is not found yet.
 
+### out rose during a vdd18-first power-up at ff and -40 C (still pending)
+- Seen: the stress bench at ff, -40 C, vdd3 3.0 V and vdd18 1.62 V, a combination the five corners leave out (`signoff sim signoff/indrx130.toml stress --corner ff_hot --at vdd=3.0 --at vdd18=1.62 --at temp=-40`, drawn blocks extracted, design review C1), read out_high_vdd3_low_ns 3.64 ns against 0. In the macro whose vdd18 ramps from 5 to 25 ns while vdd3 stays at 0, hold fell at about 19.5 ns with vdd18 near 1.2 V and rose again only at 26.2 ns; buffered fell to 0.17 V and out followed vdd18 from about 22.5 to 26.5 ns.
+- Cause: with vdd3 at 0, the flag's sense node is held down only by its two long NMOS sinks, Xvsensesink (gate pdb) and Xvsensekeep (gate vdd18), and neither conducts at -40 C until vdd18 is well past its threshold; pdb itself follows vdd18 only once Xpdbp turns on, near 1.1 V. Meanwhile the gates of those sinks and of Xvsense (vref) rise with vdd18 and couple charge onto sense, which climbs to 1.02 V, where the drain junction of Xvsense into its unpowered well holds it. That is over the threshold of the fast Xabsentn, so absent reads vdd3 present and hold drops. The vdd3-domain nodes float near 1 V as well (inphase 0.93 V), so the fast Xbuffern pulls buffered down and out rises.
+- Evidence, from scratch copies of the failing run's own deck with that macro alone from 0 to 34 ns: the copy reproduces 3.62 ns. With a 100 kOhm resistor from sense to vss (a diagnostic, not a fix) sense stays under 0.18 V, hold follows vdd18 up and out stays low. With Xvsensekeep removed, sense still reaches 1.02 V as pdb rises and hold drops from 21.3 to 25.5 ns, so no single sink's gate is the cause. At sf_cold, a locked corner, hold drops from 20.7 to 29.6 ns in the same way, and out stays low only because shifted falls to 0.1 V there and Xbufferp holds buffered high; out_low_unpowered passes at sf_cold by that margin alone.
+- Fix: not made yet. sense needs a hold-down that conducts from a low vdd18 and stays small against Xvsense's current once vdd3 is up, or the flag a default that does not rest on sense until vdd18 is up. The `crossings` row stays in `signoff/pending`.
+
 ### Input stage: delay grew with input amplitude
 - Seen: at ±200 and ±450 mV the first stage's outputs ran to within 20 mV of vdd3, and the stage's delay at ss_cold grew from 418 ps at ±100 mV to 1116 ps at ±450 mV (CM 0.3 V), by up to 480 ps more after a long run (block deck `benches/review/b7_input_amplitude.sp`, first cut, schematic). In the whole chain the new amplitude bench read spread_amplitude 328.8 ps at ss_cold and 329.8 ps at sf_cold against 300 ps (`signoff sim signoff/indrx130.toml amplitude --corner ss_cold --schematic`, first cut).
 - Cause: at a large input one PMOS diode load lost all its current, and the cross-coupled PMOS beside it pulled that s1 node to the rail; the P pair's NMOS mirror diodes also turned off. Recovery from there was slow and depended on how long the node had sat there.
