@@ -287,7 +287,9 @@ res and cap settings move nothing, and passives against transistors need no case
 The input stage and the detector run as their extracted netlists (capacitance only), the bias,
 gain and shift blocks on the schematic. The runs of this revision were made with OUT set to
 ``build/w/crossings`` and took 35.8 CPU minutes (cmsweep 217 to 240 s a run, stress 113 to
-139 s). Each case is judged by the rows these benches carry: receive_cmsweep (0 errors),
+139 s). After the flag repair of C1, stress alone was rerun in every case with
+``OUT=build/w/flag/a1_crossings BENCHES=stress`` (``CASES`` narrows the cases in the same way);
+cmsweep was not rerun. Each case is judged by the rows these benches carry: receive_cmsweep (0 errors),
 delay_cmsweep (2.2 ns), out_low_unpowered (0 ns) and core_stress (1.98 V). core_stress binds only
 where vdd18 is 1.98 V; where it is 1.62 V, core_vmax is read against vdd18 itself, as how far
 anything is held past the core rail (1.651 to 1.653 V at the locked 1.62 V corners in the CI run).
@@ -304,13 +306,23 @@ anything is held past the core rail (1.651 to 1.653 V at the locked 1.62 V corne
    * - C1
      - ff (fast NMOS and PMOS, res and cap low) at -40 C, vdd3 3.0 V, vdd18 1.62 V: fast and
        cold at the low supplies.
-     - major
-     - Nothing yet: the cause is in ``doc/failures.md``, and ``crossings`` stays pending.
+     - major, mended
+     - The vdd3-present flag's long sinks filled their channels through sense as vdd18 rose
+       and lifted it to 1.02 V, so the flag read vdd3 present (``doc/failures.md``). A short
+       sink on sense, turned on by an inverter of vdd3 on vdd18, now holds sense at vss while
+       vdd3 is low, and absent is a NAND of sense and vdd3, so it reads absent with vdd3 low
+       whatever sense holds.
      - ``--corner ff_hot --at vdd=3.0 --at vdd18=1.62 --at temp=-40`` (ff_cold_cmsweep,
-       ff_cold_stress). cmsweep 0 errors, tpd_max 1.402 ns. stress out_high_vdd3_low_ns
-       3.64 ns, over its 0 ns: in the macro whose vdd18 comes up first, hold falls at vdd18
-       1.2 V with vdd3 still at 0 and rises again only at 26.2 ns, and out is high meanwhile.
-       core_vmax 1.6304 V, 10 mV past vdd18; core_vpeak 1.809 V.
+       ff_cold_stress). cmsweep 0 errors, tpd_max 1.402 ns (before the repair, not rerun).
+       Before the repair, stress out_high_vdd3_low_ns read 3.64 ns, over its 0 ns: in the
+       macro whose vdd18 comes up first, hold fell at vdd18 1.2 V with vdd3 still at 0 and rose
+       again only at 26.2 ns, and out was high meanwhile. With it (``build/w/flag/a1_ff_cold_stress``)
+       out_high_vdd3_low_ns reads 0 ns and hold stays up while vdd18 ramps; core_vmax 1.6304 V,
+       10 mV past vdd18, as before; core_vpeak 1.809 V. Stress at the five corners gave
+       out_high_vdd3_low_ns 0 ns and core_vmax no higher than in the CI run (ff_hot 1.99275 V,
+       tt 1.8141 V), the other five cases 0 ns and the same core_vmax within 0.01 mV except
+       C3, and wake at ff_hot and ss_cold the same wake and power-down current
+       (``doc/failures.md``).
    * - C2
      - ss (slow NMOS and PMOS, res and cap high) at 100 C, vdd3 3.6 V, vdd18 1.98 V: slow and
        hot at the high supplies.
@@ -329,7 +341,9 @@ anything is held past the core rail (1.651 to 1.653 V at the locked 1.62 V corne
      - ``--corner tt --at vdd=3.0 --at vdd18=1.98`` (tt_3v0_1v98_cmsweep,
        tt_3v0_1v98_stress). cmsweep 0 errors, tpd_max 1.599 ns. stress
        out_high_vdd3_low_ns 0 ns; core_vmax 1.9934 V against 1.98 V, buffered above vdd18 at
-       66.46 ns, as the second macro's hold falls at the end of its vdd3 ramp. The other
+       66.46 ns, as the second macro's hold falls at the end of its vdd3 ramp. With the flag of
+       C1 mended the same event reads 1.9939 V at the same time, with hold falling 0.16 ns later
+       (``build/w/flag/a1_crossings``). The other
        events over 1.985 V also come at the hold changes (1.9877 V 0.8 ns after hold falls at
        300.5 ns, 1.9873 V across out after pd rises), and those at the rises of buffered
        reach 1.9816 V. core_vpeak 2.176 V.

@@ -18,11 +18,16 @@ XMIN2 pd3 pdb3 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.
 
 * vdd3-present detector on vdd18
 * Xvref sits one PMOS drop under vdd18; Xvsense, a narrow long copy whose source is vdd3, needs
-* vdd3 about 0.4 to 0.7 V above vdd18 to carry the same sink current (2.01 to 2.68 V in a DC sweep
+* vdd3 about 0.4 to 0.7 V above vdd18 to carry the same sink current (2.01 to 2.69 V in a DC sweep
 * over the corners and vdd18 1.62 to 1.98 V). The two drops track in
 * process and temperature, so the threshold follows vdd18. With vdd3 absent Xvsense is off and
 * its sink holds sense at vss, so the flag reads absent on vdd18 alone. In power-down, when hold
 * is up anyway, only the two long keep sinks stay on, so that no node floats.
+* As vdd18 ramps, the long sinks' channels fill through sense faster than they conduct, and lift
+* it to about 1 V, where the drain junction of Xvsense into its unpowered well holds it. So while
+* vdd3 is under about half of vdd18, v3low turns on a short sink on sense, and absent is a NAND of
+* sense and vdd3 that reads absent with vdd3 low, whatever sense holds. Both are off and draw no
+* current with vdd3 in its range.
 Xpdbp pdb pd vdd18 vdd18 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ pd inverted on vdd18, sink gates only
 Xpdbn pdb pd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 Xvref vref vref vdd18 vdd18 sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ wide: drop near its threshold
@@ -31,8 +36,13 @@ Xvrefkeep vref vdd18 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.
 Xvsense sense vref vdd3 vdd3 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ narrow and long: sets the offset above vdd18
 Xvsensesink sense pdb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=8 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ equal to the reference branch
 Xvsensekeep sense vdd18 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ always on: sense never floats, in power-down too
+Xv3lowp v3low vdd3 vdd18 vdd18 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ v3low = not vdd3, on vdd18
+Xv3lown v3low vdd3 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xvsenselow sense v3low vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ short: drains the pumped charge, minimum: little load on sense
 Xabsentp absent sense vdd18 vdd18 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ sense swings to vdd3, above this source
-Xabsentn absent sense vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum: sense is charged by a few uA
+Xabsentq absent vdd3 vdd18 vdd18 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ absent while vdd3 is low
+Xabsentn absent sense absentm vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum: sense is charged by a few uA
+Xabsentm absentm vdd3 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ open while vdd3 is low
 
 * hold = pd or absent, on vdd18
 Xrunp1 runmid pd vdd18 vdd18 sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ run = NOR(pd, absent)

@@ -8,8 +8,9 @@
 #   benches/review/crossings.sh            run every case, then print and judge the figures
 #   benches/review/crossings.sh --report   print and judge the figures of the last runs only
 #
-# OUT defaults to build/crossings. The script exits non-zero if a run fails, prints no
-# figure, or misses a row.
+# OUT defaults to build/crossings. CASES and BENCHES narrow the runs and the report to some of
+# the cases and benches, for example BENCHES=stress. The script exits non-zero if a run fails,
+# prints no figure, or misses a row.
 set -uo pipefail
 cd "$(dirname "$0")/../.."
 out=${OUT:-build/crossings}
@@ -27,8 +28,8 @@ declare -A at=([ff_cold]="vdd=3.0 vdd18=1.62 temp=-40"
 # vdd18 of each case, for the stress judgement
 declare -A vdd18=([ff_cold]=1.62 [ss_hot]=1.98 [tt_3v0_1v98]=1.98 [tt_3v6_1v62]=1.62
                   [fs_cold]=1.62 [sf_hot]=1.62)
-cases="ff_cold ss_hot tt_3v0_1v98 tt_3v6_1v62 fs_cold sf_hot"
-benches="cmsweep stress"
+cases=${CASES:-ff_cold ss_hot tt_3v0_1v98 tt_3v6_1v62 fs_cold sf_hot}
+benches=${BENCHES:-cmsweep stress}
 
 run_one() {
 	local case=$1 bench=$2 args=() setting
@@ -90,8 +91,11 @@ for case in $cases; do
 			status=1
 		fi
 	done
-	judge "$case" cmsweep errors 0
-	judge "$case" cmsweep tpd_max_ns 2.2
+	if [[ " $benches " == *" cmsweep "* ]]; then
+		judge "$case" cmsweep errors 0
+		judge "$case" cmsweep tpd_max_ns 2.2
+	fi
+	[[ " $benches " == *" stress "* ]] || continue
 	judge "$case" stress out_high_vdd3_low_ns 0
 	if [[ ${vdd18[$case]} == 1.98 ]]; then
 		judge "$case" stress core_vmax 1.98

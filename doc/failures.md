@@ -41,11 +41,31 @@ Each failure met while building indrx130, with its cause and its fix. Figures ar
   3. The same with a PMOS of 0.5 or 1 um on buffered gated by releaseb, to cancel Xholdp's gate edge at the hold changes: 1.98901 and 1.98904 V, stress_mix 1.99006 and 1.9900 V: no change, so the event 0.7 ns after hold falls is not Xholdp's gate kick. Not kept.
 - Status: the row and core_stress_mix stay in `signoff/pending` with the figure of the circuit as it stands until the whole specification is built. The cause of the events at the hold changes is not found yet.
 
-### out rose during a vdd18-first power-up at ff and -40 C (still pending)
+### out rose during a vdd18-first power-up at ff and -40 C
 - Seen: the stress bench at ff, -40 C, vdd3 3.0 V and vdd18 1.62 V, a combination the five corners leave out (`signoff sim signoff/indrx130.toml stress --corner ff_hot --at vdd=3.0 --at vdd18=1.62 --at temp=-40`, drawn blocks extracted, design review C1), read out_high_vdd3_low_ns 3.64 ns against 0. In the macro whose vdd18 ramps from 5 to 25 ns while vdd3 stays at 0, hold fell at about 19.5 ns with vdd18 near 1.2 V and rose again only at 26.2 ns; buffered fell to 0.17 V and out followed vdd18 from about 22.5 to 26.5 ns.
-- Cause: with vdd3 at 0, the flag's sense node is held down only by its two long NMOS sinks, Xvsensesink (gate pdb) and Xvsensekeep (gate vdd18), and neither conducts at -40 C until vdd18 is well past its threshold; pdb itself follows vdd18 only once Xpdbp turns on, near 1.1 V. Meanwhile the gates of those sinks and of Xvsense (vref) rise with vdd18 and couple charge onto sense, which climbs to 1.02 V, where the drain junction of Xvsense into its unpowered well holds it. That is over the threshold of the fast Xabsentn, so absent reads vdd3 present and hold drops. The vdd3-domain nodes float near 1 V as well (inphase 0.93 V), so the fast Xbuffern pulls buffered down and out rises.
-- Evidence, from scratch copies of the failing run's own deck with that macro alone from 0 to 34 ns: the copy reproduces 3.62 ns. With a 100 kOhm resistor from sense to vss (a diagnostic, not a fix) sense stays under 0.18 V, hold follows vdd18 up and out stays low. With Xvsensekeep removed, sense still reaches 1.02 V as pdb rises and hold drops from 21.3 to 25.5 ns, so no single sink's gate is the cause. At sf_cold, a locked corner, hold drops from 20.7 to 29.6 ns in the same way, and out stays low only because shifted falls to 0.1 V there and Xbufferp holds buffered high; out_low_unpowered passes at sf_cold by that margin alone.
-- Fix: not made yet. sense needs a hold-down that conducts from a low vdd18 and stays small against Xvsense's current once vdd3 is up, or the flag a default that does not rest on sense until vdd18 is up. The `crossings` row stays in `signoff/pending`.
+- Cause: with vdd3 at 0, nothing on the flag's sense node conducts to vss while vdd18 ramps. Its two long NMOS sinks, Xvsensesink (gate pdb) and Xvsensekeep (gate vdd18), fill their channels as their gates rise, and at 0.42 by 8 and 0.42 by 20 um they draw that charge through sense far faster than they conduct. In the bias block alone at ff and -40 C, Xvsensekeep drove 0.46 uA into sense with vdd18 at 0.72 V, while its own current to vss was a few nA. sense climbs to 1.02 V, where the drain junction of Xvsense into its unpowered well holds it. That is over the threshold of Xabsentn, so absent reads vdd3 present, and hold drops as soon as the hold logic wakes near 1.2 V. The vdd3-domain nodes float near 1 V as well (inphase 0.93 V), so the fast Xbuffern pulls buffered down and out rises. The first reading of this note blamed gate coupling onto sinks still under threshold; current probes in the scratch deck below showed the channel charge instead.
+- Evidence, from scratch copies of the failing run's own deck with that macro alone from 0 to 34 ns: the copy reproduces 3.62 ns. With a 100 kOhm resistor from sense to vss (a diagnostic, not a fix) sense stays under 0.18 V, hold follows vdd18 up and out stays low. With Xvsensekeep removed, sense still reaches 1.02 V as pdb rises and hold drops from 21.3 to 25.5 ns, so no single sink is the cause. At sf_cold, a locked corner, hold drops from 20.7 to 29.6 ns in the same way, and out stays low only because shifted falls to 0.1 V there and Xbufferp holds buffered high. In a scratch deck of the bias block alone (schematic, vdd18 ramped in 20 ns with vdd3 at 0) hold dropped to 0 at every kit section at -40, 27 and 100 C, with vdd18 1.62 or 1.98 V. In the crossings run the second macro's hold fell and rose again between 23.9 and 27.8 ns in all six cases, and out rose only at ff and -40 C.
+- Fix: v3low, an inverter on vdd18 whose input is vdd3 itself (Xv3lowp, Xv3lown), turns on a short sink on sense (Xvsenselow, 0.42 by 0.5 um) while vdd3 is under about half of vdd18, and absent is now a NAND of sense and vdd3 (Xabsentq beside Xabsentp, Xabsentm under Xabsentn). The flag then reads absent with vdd3 low whatever sense holds, as soon as vdd18 turns the PMOS devices on, and v3low then pulls sense to vss. In the scratch deck of the bias block alone sense stays under 0.1 V once vdd18 passes 1.34 V, at every kit section and temperature. With vdd3 in its range both new paths are off and draw no current. In that deck hold now follows vdd18 at every section, temperature and vdd18 above, and also with a 5 ns ramp.
+- Attempt 1, kept: the fix above. Every stress run below is `signoff sim signoff/indrx130.toml stress --corner CORNER -j 1 --out build/w/flag/a1_CORNER_stress`, and each crossing is its line of `benches/review/crossings.sh` run with `OUT=build/w/flag/a1_crossings BENCHES=stress` (the ff case by hand, in `build/w/flag/a1_ff_cold_stress`), drawn blocks extracted. The figures before the fix are those of the last whole CI run at the corners and of the crossings run (design review, C1 to C6).
+
+| Case | out_high_vdd3_low_ns | core_vmax, V | Before: ns, V |
+|---|---|---|---|
+| ff, -40 C, vdd3 3.0 V, vdd18 1.62 V (C1) | 0 | 1.63038 | 3.64, 1.63038 |
+| ff_hot | 0 | 1.99275 | 0, 1.99275 |
+| tt | 0 | 1.81411 | 0, 1.814 |
+| ss_cold | 0 | 1.65345 | 0, 1.653 |
+| fs_hot | 0 | 1.65117 | 0, 1.651 |
+| sf_cold | 0 | 1.65146 | 0, 1.652 |
+| ss, 100 C, 3.6 V, 1.98 V (C2) | 0 | 2.0076 | 0, 2.0076 |
+| tt, 3.0 V, 1.98 V (C3) | 0 | 1.99392 | 0, 1.99336 |
+| tt, 3.6 V, 1.62 V (C4) | 0 | 1.65594 | 0, 1.65594 |
+| fs, -40 C (C5) | 0 | 1.63498 | 0, 1.63497 |
+| sf, 100 C (C6) | 0 | 1.67076 | 0, 1.67076 |
+
+- In the same attempt the wake bench (`signoff sim signoff/indrx130.toml wake --corner ff_hot -j 1 --out build/w/flag/a1_ff_hot_wake`, and ss_cold) read wake_ns 10.088 and pd_current_ua 23.863 at ff_hot, 10.088 and 21.592 at ss_cold, as in the CI run (10.09 and 23.86, 10.09 and 21.59). No run shows hold moving while vdd18 ramps alone. The present threshold in a scratch DC sweep of the bias block alone (schematic, five sections, -40, 27 and 100 C, vdd18 1.62, 1.8 and 1.98 V) moved by 0 to 5.2 mV and is 2.01 to 2.69 V at the five corners. A scratch transient of the bias block alone, at eight corner and supply cases, read its supply currents in operation and in power-down unchanged to four digits.
+- What moved: the load of the new devices on sense and absent makes the flag 0.1 to 0.4 ns slower each way (the same scratch transient). At the vdd3 collapse hold now rises at vdd3 1.436 against 1.467 V (ff, -40 C) and 2.083 against 2.112 V (tt, 3.0 V, 1.98 V). At tt with 3.0 V and 1.98 V, the second macro's hold falls 0.16 ns later at the end of its vdd3 ramp (66.72 against 66.56 ns), and the core_stress event there, buffered above vdd18 from 66.46 ns, reads 1.99392 against 1.99336 V, at the same time as before. That event belongs to the core_stress row, whose cause is not found yet.
+- Not run with the fix: cmsweep at the crossings, the other benches and the whole CI run.
+- Status: out_low_unpowered is met at the five corners and at all six crossings. The `crossings` row keeps the two core_vmax crossings.
 
 ### Input stage: delay grew with input amplitude
 - Seen: at ±200 and ±450 mV the first stage's outputs ran to within 20 mV of vdd3, and the stage's delay at ss_cold grew from 418 ps at ±100 mV to 1116 ps at ±450 mV (CM 0.3 V), by up to 480 ps more after a long run (block deck `benches/review/b7_input_amplitude.sp`, first cut, schematic). In the whole chain the new amplitude bench read spread_amplitude 328.8 ps at ss_cold and 329.8 ps at sf_cold against 300 ps (`signoff sim signoff/indrx130.toml amplitude --corner ss_cold --schematic`, first cut).
