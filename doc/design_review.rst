@@ -87,8 +87,10 @@ First review
        to 0.591 V, least at 0.05 V balanced. At the other corners the least Vds - Vdsat is
        0.397 V (sf_cold), 0.692 V (tt) and 1.131 V (ff_hot). The tail carries 165 to 184 uA,
        and s1 sits at 1.52 to 1.58 V at ss_cold, 1.80 to 1.87 V at fs_hot. Gain stage and
-       shifter together: R7. Not run yet: each block's own delay at all five corners against
-       the plan's table. The whole-chain delay at every corner is in the CI run.
+       shifter together: R7. Each block's own delay at the five corners comes from the model
+       bench's fixtures (``indrx130/characterise.py``; table "Block delays of the model bench"
+       below): against the plan's split of 0.45, 0.55 and 0.45 ns at ss_cold and fs_hot, the
+       gain stage takes more and the shifter less, and the sum stays under the 2.2 ns row.
    * - R6
      - A wake ending in a zero run reads 20 ns early; an ideal iref into an opened path drives
        the pin far above vdd3.
@@ -124,8 +126,9 @@ First review
      - The CI budget left out half of what CI runs.
      - minor
      - Every item budgeted at 60 CPU minutes in all.
-     - CPU time of each bench from the whole CI run: see the table below. Not run yet: the run
-       with 2 workers.
+     - CPU time of each bench from the whole CI run: see the table below (about 116 CPU
+       minutes, 23.5 minutes of wall time on 6 cores). With 2 workers the whole of ``.ci/run``
+       took 60.1 minutes of wall time (below the table).
    * - R9
      - A 10 ns detector settling budget equals the cm_step row's 10 ns guard.
      - minor
@@ -170,7 +173,7 @@ Second review
      - major
      - Held for the plan. The project adds the cmsweep bench: short PRBS7 at sixteen static
        common modes (0.05, 0.3, 0.6, 0.9 to 1.9 V in 0.1 V steps, 2.1 and 2.35 V), with the own
-       rows ``receive_cmsweep`` (no error) and ``delay_cmsweep`` (2.2 ns) at every corner. The model, not built yet, must place its common-mode points as densely across the crossover; that rule stands in its pending row.
+       rows ``receive_cmsweep`` (no error) and ``delay_cmsweep`` (2.2 ns) at every corner. The model bench characterises the input stage with the detector, and runs the whole macro, at the same sixteen common modes, so that the model_delay row is held across the crossover too.
      - At tt, 0 errors and tpd_max 1.190 ns. At every corner: see the CI run below.
 
 Review of the first cut
@@ -478,14 +481,16 @@ the two common modes; a pulse is timed from its end.
 Corner results of the whole CI run, drawn blocks extracted
 ---------------------------------------------------------
 
-From the whole CI run of ``make test`` of this revision (``.ci/run`` on a clean clone, empty
+From the whole CI run of ``make test`` of commit fb16b95 (``.ci/run`` on a clean clone, empty
 HOME), with the input stage and the detector as their extracted netlists (capacitance only)
 and the bias, gain and shift blocks on the schematic, at the five corners of the locked limits.
-The last column comes from the block configurations, each on its extracted block alone. An
-earlier whole CI run of this issue's work, before the P sense diode was widened and before the
-cmstep measurement was mended (``doc/failures.md``), gave the same figures within 2.7 ps of
-delay and spread, detect_settle 6.31 ns at fs_hot, and a cmstep settle of 28.33 ns at ss_cold
-and sf_cold, where the old measurement read the pulse-width distortion as settling.
+The last column comes from the block configurations, each on its extracted block alone. The
+whole CI run before it, of commit 7f94e0f, without the model, the booster bench and the
+vdd3-present flag's repair, gave every figure of this table to the last printed digit. An
+earlier run, before the P sense diode was widened and before the cmstep measurement was mended
+(``doc/failures.md``), gave the same figures within 2.7 ps of delay and spread, detect_settle
+6.31 ns at fs_hot, and a cmstep settle of 28.33 ns at ss_cold and sf_cold, where the old
+measurement read the pulse-width distortion as settling.
 
 .. list-table::
    :header-rows: 1
@@ -551,12 +556,94 @@ and sf_cold, where the old measurement read the pulse-width distortion as settli
      - 0.843
      - 3.59 / 5.58
 
-pwd_mismatch at tt: 29.5 to 177.9 ps over the 10 samples (limit 250 ps). Offset sigma over 30
-samples at tt: 4.22, 3.53 and 3.28 mV at 0.05, 1.2 and 2.35 V common mode (limit 8 mV). Supply
+pwd_mismatch at tt: 36.9 to 150.7 ps over the 10 samples (limit 250 ps). Offset sigma over 30
+samples at tt: 3.31, 3.35 and 4.90 mV at 0.05, 1.2 and 2.35 V common mode (limit 8 mV). These
+two rows are the only ones that moved from the run of commit 7f94e0f (177.9 ps; 4.22, 3.53 and
+3.28 mV): the five devices added to the vdd3-present flag come before the input stage in the
+netlist and take their own mismatch draws, so every sample of a seed draws other values for the
+input stage. With the old bias cell, sample 1 still reads -9.64, -3.56 and 1.95 mV; with the new
+one 5.25, 1.36 and 10.20 mV (``signoff sim signoff/indrx130.toml offset --corner tt --samples 2``
+on both). A sigma from 30 samples has a standard error of about 13 %, and the two sets of 30
+pooled give 3.79, 3.44 and 4.17 mV. Supply
 current at tt 1.858 mA (limit 2.5 mA). stress_mix at ff_hot: core_vmax 1.9912 V. Wake is read in
-whole bits of 3.33 ns, so 10.09 ns and 6.75 ns are one bit apart. Against the first cut the delay
+whole bits of 3.33 ns, so 10.09 ns and 6.75 ns are one bit apart. The booster bench gave booster_settle 20.54, 19.24,
+21.81, 25.63 and 18.04 ns and booster_overshoot 22.82, 14.97, 31.98, 25.92 and 14.37 % at tt,
+ss_cold, ff_hot, fs_hot and sf_cold, both rows pending; the model bench's figures are in the next
+table. Against the first cut the delay
 grew by 0.31 to 0.45 ns, mostly from the gain stage's cascodes (``doc/failures.md``), and stays
 0.39 ns or more under its 2.2 ns limit.
+
+Block delays and the model, from the whole CI run
+-------------------------------------------------
+
+The model bench (``python3 -m indrx130.characterise``) of the same whole CI run, one run a corner.
+Its fixtures hold each block alone: the input stage with the detector, loaded by the gain stage and
+the shifter, its bias lines from ideal 10 uA sources into unit diodes, at the sixteen cmsweep
+common modes with ±100 mV, and at 1.2 V with ±200, ±300 and ±450 mV; the shifter driven at s2 by
+ramps of 0.25, 0.5 and 1 ns, loaded by the flop and the wire. The input stage and the detector
+are extracted, the gain stage and the shifter schematic. Block delays are the means over both
+edge directions and the sixteen common modes (the largest in brackets): input stage from the pins
+to the s1p - s1n crossing, gain stage from there to s2 at vdd3/2, shifter from there to out at
+vdd18/2 at the s2 slope of each fixture. The plan's split at ss_cold and fs_hot was 0.45, 0.55 and
+0.45 ns (R5). delay_error_pct is the model's worst error in mean tPLH or tPHL against the whole
+macro at the same sixteen common modes. Offset and rj are estimates: offset from each matched
+pair's gm at the balance point and the kit's threshold mismatch (8.2 and 12 mV um), set beside the
+offset bench's 30 samples at tt (3.31, 3.35 and 4.90 mV, pooled with the 30 of the run before
+3.79, 3.44 and 4.17 mV); rj from .noise, beside the noise bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - input / gain / shifter, ps
+     - delay_error_pct (worst CM)
+     - pwd model / chain, ps
+     - offset estimate at 0.05 / 1.2 / 2.35 V, mV
+     - rj estimate / noise bench, ps
+     - PRBS15 eye, ps (at 1e-12)
+   * - tt
+     - 495 (545) / 681 (730) / 355 (378)
+     - 1.28 (1.0 V)
+     - 53.0 / 49.6
+     - 5.22 / 3.65 / 3.94
+     - 1.053 / 0.996
+     - 3269.0 (3255.6)
+   * - ss_cold
+     - 407 (479) / 616 (655) / 420 (460)
+     - 0.64 (2.35 V)
+     - 110.6 / 113.2
+     - 5.40 / 3.72 / 4.10
+     - 0.922 / 0.869
+     - 3215.4 (3202.9)
+   * - ff_hot
+     - 572 (622) / 759 (775) / 332 (340)
+     - 1.52 (0.6 V)
+     - 8.4 / 7.2
+     - 5.10 / 3.69 / 3.71
+     - 1.271 / 1.206
+     - 3316.0 (3299.5)
+   * - fs_hot
+     - 578 (633) / 716 (784) / 437 (452)
+     - 0.43 (1.1 V)
+     - 28.8 / 31.6
+     - 5.13 / 3.74 / 4.30
+     - 1.306 / 1.216
+     - 3293.5 (3276.2)
+   * - sf_cold
+     - 383 (469) / 635 (672) / 393 (455)
+     - 1.91 (1.8 V)
+     - 145.9 / 148.6
+     - 5.48 / 3.67 / 4.22
+     - 0.929 / 0.843
+     - 3176.9 (3165.1)
+
+Against the plan's split the gain stage takes 0.07 to 0.17 ns more at ss_cold and fs_hot, the
+input stage 0.13 ns more at fs_hot, and the shifter 0.01 to 0.03 ns less; the whole chain stays
+0.4 ns or more under its 2.2 ns row. Against the pooled 60 samples the offset estimate at tt is 1.4 mV high at
+0.05 V and within 0.3 mV at 1.2 and 2.35 V, so the sum of the terms is pessimistic where the P
+pair alone carries the signal. The planted fault of the row, the detector's currents
+crossed in the top cell, leaves every block figure as it is and moves only the chain: in the same
+whole CI run its faults check read model_delay 16.5 to 21.0 % at the five corners, worst at ff_hot.
 
 Corner results of the first cut's CI run
 ---------------------------------------
@@ -631,12 +718,15 @@ corners, iref itself.
 Run budget of the whole CI run, drawn blocks extracted (R8)
 -----------------------------------------------------------
 
-CPU minutes of each bench in the whole CI run of ``make test`` of this revision on 8 cores, as
-in the first cut's table below: each figure is the time from a run's deck to its log in its run
-folder, one ngspice thread a run. The whole CI run took 15.4 minutes of wall time, inside the
-30 minutes asked, and 88.3 CPU minutes of user time (``time .ci/run``); the benches below take
-about 86.7 of them, the layout, extraction, DRC, LVS and pytest the rest. The earlier whole run
-took 14.3 and 81.2 minutes.
+CPU minutes of each bench in the whole CI run of ``make test`` of commit fb16b95 (``.ci/run`` on a
+clean clone, empty HOME), held to 6 cores with ``taskset -c 0-5``, as in the first cut's table
+below: each figure is the time from a run's deck (or a command bench's start) to its log in its
+run folder, one ngspice thread a run. The whole CI run took 23.5 minutes of wall time, inside the
+30 minutes asked; the benches below take about 116 CPU minutes. The run before this revision's
+model, booster bench and planted model fault took 15.4 minutes on 8 cores and 86.7 CPU minutes
+of benches; the figures of the benches that both runs hold are the same to the last printed digit,
+except those of the two mismatch benches (offset and edges), whose samples now draw other values
+(corner results above).
 
 .. list-table::
    :header-rows: 1
@@ -649,68 +739,87 @@ took 14.3 and 81.2 minutes.
    * - prbs
      - 5
      - 12
-     - 6.4
-     - 88
+     - 5.4
+     - 68
    * - prbs500
      - 5
      - 8
-     - 5.0
-     - 68
+     - 3.7
+     - 48
    * - edges
      - 10
      - 4
-     - 4.2
-     - 32
+     - 3.1
+     - 26
    * - offset (transient ramps)
      - 30
      - 4
-     - 5.3
-     - 13
+     - 4.6
+     - 11
    * - cmstep, wake, stress, noise
      - 20
      - 10
-     - 13.1 (stress 11.0)
-     - 142
+     - 10.8 (stress 8.8)
+     - 107
    * - stress_mix (added for B1, not in the plan)
      - 1
      - none
-     - 2.1
-     - 127
+     - 1.8
+     - 106
    * - cmsweep (added for S1, not in the plan)
      - 5
      - none
-     - 17.7
-     - 229
+     - 13.5
+     - 176
    * - amplitude (added for B7, not in the plan)
      - 5
      - none
-     - 32.9
-     - 425
+     - 25.8
+     - 323
+   * - booster (added for the boosters' stability, not in the plan)
+     - 5
+     - none
+     - 0.2
+     - 3
+   * - model bench, its characterisations and the whole macro in one ngspice start, .noise in a second
+     - 5
+     - 8
+     - 22.5
+     - 295
    * - block rows input_gain and detect_settle
      - 10
      - none
      - 0.1
      - 1
-   * - faults (one planted in each block configuration)
+   * - faults: one in each block configuration
      - 2
      - 10
-     - 0.2 (lvs, and detect_settle at five corners)
-     - 12
+     - 0.0 (lvs, and detect_settle at five corners)
+     - 1
+   * - faults: the model's, the model bench again at five corners
+     - 5
+     - (in the 10 above)
+     - 24.3
+     - 320
    * - DRC, LVS and extraction of two blocks
      - 2
      - 4
      - 0.3 (signoff's own checks, wall time)
      - 5
-   * - model bench
-     - 5
-     - 8
-     - not built
-     -
 
-The items of the plan built so far take 34.5 CPU minutes against the 52 it gave them; the items
-added since (cmsweep, amplitude, stress_mix, the block rows) take 52.8 more, so the whole is
-about 87 CPU minutes against the plan's 60, with the model bench still to come. The amplitude bench, 45 PRBS7 runs of
-127 bits in five decks, is the largest item. The run with 2 workers has not been made.
+The items of the plan take 74.6 CPU minutes against the 52 it gave them, most of the excess the
+model bench and its planted fault, which runs that bench again at every corner (each about
+4.5 CPU minutes a corner, against 1.6 in the plan); the items added since (cmsweep, amplitude,
+stress_mix, booster, the block rows) take 41.4 more, so the whole is about 116 CPU minutes
+against the plan's 60. The amplitude bench is still the largest item, the model bench and its
+fault next.
+
+With 2 workers, ``.ci/run`` on a clean clone of commit 06abc59 (this revision less the
+vdd3-present flag's five devices) held to two cores (``taskset -c 6,7 bash .ci/run``, empty HOME,
+so that signoff's own worker count is 2) was green in 60.1 minutes of wall time: the whole
+macro's benches 46.6 minutes, its planted fault 12.3, the block configurations under a minute
+each, and pytest, stimulus and layout the rest. That is inside the 120 minutes at which CI stops,
+and twice the 30 that it aims at.
 
 Run budget of the first cut (R8)
 --------------------------------

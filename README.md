@@ -2,7 +2,7 @@
 
 indrx130 is an LVDS receiver hard macro on the SKY130 kit. It takes ±100 mV of differential data at 300 Mb/s at any input common mode from 0.05 to 2.35 V, from a 50 ohm source into a 100 ohm termination, and drives full-swing 1.8 V data into the deserializer's sampling flop, with a propagation delay that stays nearly constant across that range. Its input stage is complementary (NMOS and PMOS pairs with mirror loads), and replica pairs sense the common mode and steer a compensating current into whichever pair is starved, so that gain, and with it delay, holds from one end of the range to the other. The analog path runs on vdd3 (3.0 to 3.6 V) with g5v0d10v5 devices; only the output stage is on vdd18 (1.62 to 1.98 V). A power-down pin stops every bias current.
 
-Status: every block is a transistor circuit; the input stage and the detector, which set the offset, the gain and the common-mode tracking, are drawn in Magic and extracted, and every row of the whole macro runs with those two blocks as their extracted netlists (capacitance only), the bias, gain and shift blocks as schematics. The design is not signed off: only SIGNOFF PASS is signed off. The two block configurations end in SIGNOFF PASS; the whole macro's ends in SIGNOFF OPEN, with what is still missing in `signoff/pending`.
+Status: every block is a transistor circuit; the input stage and the detector, which set the offset, the gain and the common-mode tracking, are drawn in Magic and extracted, and every row of the whole macro runs with those two blocks as their extracted netlists (capacitance only), the bias, gain and shift blocks as schematics. The design is not signed off: only SIGNOFF PASS is signed off. The two block configurations end in SIGNOFF PASS; the whole macro's ends in SIGNOFF OPEN, with its unmet rows in `signoff/pending`. The datasheet is `doc/datasheet.md`.
 
 ## Block diagram
 
@@ -23,7 +23,7 @@ Pins: `inp`, `inn` (each leg 0 to 2.4 V; out is high when inp > inn), `out` (vdd
 
 ## Results
 
-Every figure below is from the whole CI run of this revision, `make test` (`.ci/run` on a clean clone), whose `signoff run signoff/indrx130.toml` simulates the input stage and the detector as their extracted netlists (drawn in Magic, capacitance only, parallel fingers merged) and the bias, gain and shift blocks as schematics; "extracted" in the Netlist column means that. The block rows come from `signoff run signoff/indrx130_input.toml` and `signoff/indrx130_detect.toml` in the same run, on the extracted block alone. Corners are those of the locked limits: tt (3.3 V, 1.8 V, 27 C), ss_cold (3.0 V, 1.62 V, -40 C), ff_hot (3.6 V, 1.98 V, 100 C), fs_hot (slow NMOS, fast PMOS, 3.0 V, 1.62 V, 100 C) and sf_cold (fast NMOS, slow PMOS, 3.0 V, 1.62 V, -40 C). "Worst" is the worst corner's figure and where it was found; every corner's figures are in `doc/design_review.rst`, under the corner results of the whole CI run.
+Every figure below is from the whole CI run of commit fb16b95, `make test` (`.ci/run` on a clean clone); the commits after it change only the documents. Its `signoff run signoff/indrx130.toml` simulates the input stage and the detector as their extracted netlists (drawn in Magic, capacitance only, parallel fingers merged) and the bias, gain and shift blocks as schematics; "extracted" in the Netlist column means that. The block rows come from `signoff run signoff/indrx130_input.toml` and `signoff/indrx130_detect.toml` in the same run, on the extracted block alone. Corners are those of the locked limits: tt (3.3 V, 1.8 V, 27 C), ss_cold (3.0 V, 1.62 V, -40 C), ff_hot (3.6 V, 1.98 V, 100 C), fs_hot (slow NMOS, fast PMOS, 3.0 V, 1.62 V, 100 C) and sf_cold (fast NMOS, slow PMOS, 3.0 V, 1.62 V, -40 C). "Worst" is the worst corner's figure and where it was found; every corner's figures are in `doc/design_review.rst`, under the corner results of the whole CI run.
 
 | Row | Limit | Worst figure | Netlist | Run | Status |
 |---|---|---|---|---|---|
@@ -32,15 +32,15 @@ Every figure below is from the whole CI run of this revision, `make test` (`.ci/
 | delay: largest edge, any CM | 2.2 ns | 1.765 ns, fs_hot (tt 1.554) | extracted | prbs, 5 corners | met |
 | delay_spread: spread of mean tPLH or tPHL over the CMs | 300 ps | 226.4 ps, fs_hot (tt 157.4) | extracted | prbs, 5 corners | met |
 | pwd: \|mean tPLH - mean tPHL\|, worst CM | 250 ps | 144.1 ps, sf_cold (tt 50.2) | extracted | prbs, 5 corners | met |
-| pwd_mismatch: every one of 10 mismatch samples, tt | 250 ps | 177.9 ps, sample 1 | extracted | edges, 10 samples | met |
-| offset_cm005: offset sigma at CM 0.05 V, no trim | 8 mV | 4.22 mV | extracted | offset, 30 samples, tt | met |
-| offset_cm120: offset sigma at CM 1.2 V | 8 mV | 3.53 mV | extracted | offset, 30 samples, tt | met |
-| offset_cm235: offset sigma at CM 2.35 V | 8 mV | 3.28 mV | extracted | offset, 30 samples, tt | met |
+| pwd_mismatch: every one of 10 mismatch samples, tt | 250 ps | 150.7 ps, sample 4 | extracted | edges, 10 samples | met |
+| offset_cm005: offset sigma at CM 0.05 V, no trim | 8 mV | 3.31 mV | extracted | offset, 30 samples, tt | met |
+| offset_cm120: offset sigma at CM 1.2 V | 8 mV | 3.35 mV | extracted | offset, 30 samples, tt | met |
+| offset_cm235: offset sigma at CM 2.35 V | 8 mV | 4.90 mV | extracted | offset, 30 samples, tt | met |
 | supply_current: both supplies at 300 Mb/s, worst CM, tt | 2.5 mA | 1.858 mA, CM 0.05 V | extracted | prbs, tt | met |
 | cm_step: errors through 5 ns CM ramps 0.05 to 2.35 V | 0 errors | 0 errors at all five | extracted | cmstep, 5 corners | met |
 | wake: pd released to the first of 127 right bits | 100 ns | 10.09 ns, tt, ss_cold, ff_hot, fs_hot (read in whole bits of 3.33 ns) | extracted | wake, 5 corners | met |
 | core_stress: largest voltage held 100 ps on a core device | 1.98 V | 1.99275 V, ff_hot (tt 1.814) | extracted | stress, 5 corners | pending |
-| model_delay: model against transistors | 15 % | no figure: the model is not built | none | none | pending |
+| model_delay: model against transistors, worst CM | 15 % | 1.91 %, sf_cold at 1.8 V (tt 1.28 %) | extracted | model, 5 corners | met |
 | receive_500 (stretch): PRBS7 at 500 Mb/s | 0 errors | 0 errors at all five | extracted | prbs500, 5 corners | met |
 | jitter_rj (stretch): rms, estimate from .noise | 10 ps | 1.216 ps, fs_hot | extracted | noise, 5 corners | met |
 | input_gain (block): input stage gain at 150 MHz, CM 1.2 V | at least 2 | 2.76, fs_hot | extracted block | input, 5 corners | met |
@@ -54,12 +54,17 @@ Every figure below is from the whole CI run of this revision, `make test` (`.ci/
 | out_low_unpowered (own row): out high while vdd3 is under 1.9 V | 0 ns | 0 ns at all five | extracted | stress, 5 corners | met |
 | core_stress_mix (own row): core_stress with vdd3 3.0 V, vdd18 1.98 V | 1.98 V | 1.9912 V, ff_hot | extracted | stress_mix, ff_hot | pending |
 | out_low_unpowered_mix (own row): the same with vdd3 3.0 V | 0 ns | 0 ns, ff_hot | extracted | stress_mix, ff_hot | met |
+| booster_settle (own row): each P bias line within 1 % of its wake step, after the wake and after a current pulse | 10 ns | 25.63 ns, fs_hot (tt 20.54) | extracted | booster, 5 corners | pending |
+| booster_overshoot (own row): past the final value, in percent of the step | 10 % | 31.98 %, ff_hot (tt 22.82) | extracted | booster, 5 corners | pending |
 | drc, lvs, pex of indrx130_input and indrx130_detect | no violation, match | pass, both | layout | block configurations | met |
 | planted faults: a layout pair's drains swapped; a detector mirror at long L | caught | caught by lvs; by detect_settle (14.4 to 17.1 ns) | layout, extracted block | block configurations | met |
+| planted fault: the detector's compensating currents crossed in the top cell | caught | caught by model_delay, 16.5 to 21.0 % at the five corners | extracted | model, 5 corners | met |
 
-The own rows close gaps that the locked rows leave: a dead zone between the N and P pairs' ranges would pass every locked row, so `cmsweep` receives data at static common modes in 0.1 V steps from 0.9 to 1.9 V and coarser steps elsewhere; `amplitude` checks that more overdrive never breaks or much slows an edge; `pd_current`, `out_low_unpowered` and the `_mix` rows check that power-down works and that out stays low without vdd3.
+The own rows close gaps that the locked rows leave: a dead zone between the N and P pairs' ranges would pass every locked row, so `cmsweep` receives data at static common modes in 0.1 V steps from 0.9 to 1.9 V and coarser steps elsewhere; `amplitude` checks that more overdrive never breaks or much slows an edge; `pd_current`, `out_low_unpowered` and the `_mix` rows check that power-down works and that out stays low without vdd3; `booster_settle` and `booster_overshoot` check that the wake boosters on the P bias lines, which are local feedback loops, settle and stay damped.
 
-What is not built yet, and every unmet figure, is listed in `signoff/pending`: the Python model and its row, the datasheet, the planted fault that moves the model, the crossings run, the wake boosters' stability run, core_stress and core_stress_mix at ff_hot (three recorded attempts at the cause, `doc/failures.md`), and the input stage's residual growth of delay with amplitude (three recorded attempts, `doc/design_review.rst`, B7).
+The Python model `indrx130.model` gives delay, pulse-width distortion, offset and jitter against common mode, amplitude and corner. The model bench (`python3 -m indrx130.characterise`, a command bench) characterises the blocks on their own fixtures at each corner, builds the model, and holds its delay to a run of the whole macro at the same sixteen common modes in the same ngspice start; a wiring slip in the top cell, which no block fixture can see, is the planted fault of that row. The datasheet, `doc/datasheet.md`, gives the pins, the operating conditions, every row with its figure, worst corner and run, the model's agreement and the main curves.
+
+Every unmet figure is listed in `signoff/pending`, each with three recorded attempts at its cause: core_stress and core_stress_mix at ff_hot (`doc/failures.md`), the two crossings where core_vmax passes 1.98 V with the same events (ss at 3.6 V, 1.98 V and 100 C, and tt at 3.0 V with 1.98 V; `doc/design_review.rst`, crossings of the corners), the wake boosters' settling and overshoot (none of three attempts on the bias cell kept; booster_settle waits on the wake of the input stage's cascode bias vcas, `doc/failures.md`), and the input stage's residual growth of delay with amplitude (`doc/design_review.rst`, B7).
 
 ## Commands
 
@@ -67,7 +72,7 @@ What is not built yet, and every unmet figure, is listed in `signoff/pending`: t
     make layout  # draws the input stage and the detector with Magic, and extracts them, under build/layout
     make test    # pytest, then signoff run on each configuration in signoff/, then signoff/pending
 
-`make pngs` draws the layout pictures in `doc/` from the GDS (KLayout's Python). `make review` runs the design review's R1, R3 and B7 decks outside CI (see `doc/design_review.rst`). `.ci/run` installs what the tests use and calls `make test`.
+`make pngs` draws the layout pictures in `doc/` from the GDS (KLayout's Python). `make plots RUN=build/signoff RUN_NAME="<run>"` draws the datasheet's plots and rewrites its generated tables from a finished sign-off folder; it needs matplotlib (`python3 -m pip install matplotlib`), which CI does not install. `make review` runs the design review's R1, R3, R5, R7 and B7 decks, and `make crossings` runs cmsweep and stress at six supply and temperature combinations that the corners leave out, both outside CI (see `doc/design_review.rst`). `.ci/run` installs what the tests use and calls `make test`.
 
 ## Tools
 
@@ -75,7 +80,7 @@ What is not built yet, and every unmet figure, is listed in `signoff/pending`: t
 - The SKY130 kit (sky130A) under `$PDK_ROOT`: the g5v0d10v5 and 1.8 V device models, Magic's technology file and device generators, and the `sky130_fd_sc_hd__dfxtp_1` cell as the load.
 - Magic (8.3 here), which draws the two layouts from short scripts and extracts them; KLayout's Python module, only for the PNG pictures.
 - `signoff`, the sign-off command that the project needs and does not contain (`signoff help`). Its last line is the verdict, and only SIGNOFF PASS is signed off; SIGNOFF OPEN means that all that failed is listed in `signoff/pending`.
-- Python 3 with NumPy and pytest, for the measurement package `indrx130` (PRBS stimulus, figures from `wrdata` output).
+- Python 3 with NumPy and pytest, for the package `indrx130` (PRBS stimulus, figures from `wrdata` output, the model and its bench); matplotlib, only for `make plots`.
 
 ## Files
 
@@ -83,8 +88,8 @@ What is not built yet, and every unmet figure, is listed in `signoff/pending`: t
 |---|---|
 | `rx/` | the five hand-written leaf subcircuits and the top cell `indrx130` |
 | `layout/` | one Magic script a drawn block, the extraction script, the finger-merging script (`merge_fingers.py`, whose netlist the simulations use) and the PNG script |
-| `benches/` | ngspice decks, one for each bench of the configuration; `benches/stim/` holds the PWL stimulus written by `python3 -m indrx130.prbs`, and `benches/review/` the design review's decks |
-| `indrx130/` | `prbs` (PRBS7 and the PWL writer) and `measure` (every figure, as `name = value` lines) |
+| `benches/` | ngspice decks, one for each bench of the configuration; `benches/model/` the model bench's block fixtures; `benches/stim/` holds the PWL stimulus written by `python3 -m indrx130.prbs`, and `benches/review/` the design review's decks and the crossings script |
+| `indrx130/` | `prbs` (PRBS7, PRBS15 and the PWL writer), `measure` (every figure, as `name = value` lines), `model` (the behavioural model), `characterise` (the model bench) and `runfolder` (reads a sign-off folder for the datasheet) |
 | `tests/` | pytest cases on synthetic waveforms; `tests/cases/` holds inputs written here, `tests/faults/` the planted faults (deliberate test bugs, applied by signoff to a copy) |
 | `signoff/` | the three configurations (the whole macro, the input stage, the detector), the unchanged copies of the locked limits, and `pending` |
-| `doc/` | `design_review.rst`, `porting.md` (changes from the published receiver and from the first cut), `failures.md` (design failures, causes and fixes), and the two layout pictures |
+| `doc/` | `design_review.rst`, `porting.md` (changes from the published receiver and from the first cut), `failures.md` (design failures, causes and fixes), `datasheet.md` with its PNG plots drawn by `plots.py`, and the two layout pictures |

@@ -154,3 +154,8 @@ Each failure met while building indrx130, with its cause and its fix. Figures ar
 - Cause: the measurement held every edge on a plateau against one final delay, the median of the plateau's last five edges of both directions. At ss_cold and sf_cold the rising and falling delays differ by 111 and 144 ps (prbs pwd), more than the 100 ps tolerance, so every edge of one direction read as unsettled.
 - Fix: each edge is held against the final delay of its own direction, the delay of the plateau's last edge of that direction. The pytest cases `test_cmstep_pulse_width_distortion_is_not_settling` and `test_cmstep_settling_under_pulse_width_distortion` (rise 150 ps faster than fall, and the reverse) fail on the old measurement and pass on the new. Re-measured on that run's waveforms, and again in the next whole CI run, settle_ns is 0 at all five corners: every edge after a ramp, the first of them 1.7 and 5 ns after the two ramps end, is within 100 ps of its final delay.
 
+
+### Model bench: .noise never reached an operating point
+- Seen: the first model bench ran its sixteen `.noise` analyses in the deck that also holds the whole macros and their load flops. Each analysis solved its own operating point, none converged after hundreds of gmin steps ("Too many iterations without convergence"), and the run had spent 15 CPU minutes and 2.6 GB before it was stopped at tt. The same deck's `op`, for the transconductances, converged.
+- Cause: every `noise` command solves the operating point of the whole deck again, load flops with no clock among it, and `.save` of a few vectors leaves the analysis nothing to write ("no data saved for Noise analysis").
+- Fix: `.noise` runs in a second ngspice start that holds only the front-end fixtures at their balance points, at five of the sixteen common modes (0.05, 0.6, 1.2, 1.9, 2.35 V), about 26 s a corner. The bench also runs ngspice under `stdbuf -oL`, since a note on stderr had landed inside a printed transconductance and the log could not be read.
