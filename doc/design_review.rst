@@ -887,4 +887,5 @@ time and 39.9 CPU minutes (``time .ci/run``).
 The built items take 39.3 CPU minutes against the 38 that the plan gave the same items, with
 cmsweep added and offset over its line; with the unbuilt items at their budgets the whole would
 be about 61 CPU minutes against 60. The offset bench was cut from 41.8 CPU minutes to 9.7 by a
-coarse-then-fine sweep (``doc/failures.md``). The run with 2 workers has not been made.
+coarse-then-fine sweep (``doc/failures.md``). The run with 2 workers had not been made then;
+it is under the table of the whole CI run above.
