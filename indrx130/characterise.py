@@ -81,6 +81,12 @@ def probe(path, name, model_name):
 
 # deck
 
+VECTORS = ([f"v({node}_{tag})" for tag in list(FRONTS) + list(prbs.MODEL_AMPLITUDES)
+            for node in ("inp", "inn", "s1p", "s1n", "s2")]
+           + [f"v({node}_{tag})" for tag in prbs.MODEL_SHIFT_RAMPS for node in ("s2", "out")]
+           + [f"v({node}_{tag})" for tag in CHAINS for node in ("inp", "inn", "out")])
+
+
 def includes(root, header, netlist):
     pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
     return [
@@ -111,15 +117,9 @@ def deck(root, header, netlist, probes, stop_s):
     ]
     for index in range(0, len(probes), 6):
         lines.append("print " + " ".join(probes[index:index + 6]))
-    vectors = []
-    for tag in list(FRONTS) + list(prbs.MODEL_AMPLITUDES):
-        vectors += [f"v(inp_{tag})", f"v(inn_{tag})", f"v(s1p_{tag})", f"v(s1n_{tag})", f"v(s2_{tag})"]
-    for tag in prbs.MODEL_SHIFT_RAMPS:
-        vectors += [f"v(s2_{tag})", f"v(out_{tag})"]
-    for tag in CHAINS:
-        vectors += [f"v(inp_{tag})", f"v(inn_{tag})", f"v(out_{tag})"]
-    lines += [f"tran 20p {math.ceil(stop_s * 1e12) / 1e3:.3f}n 0 50p", "wrdata model_tran.txt " + " ".join(vectors), ".endc", ".end"]
-    return "\n".join(lines) + "\n", vectors
+    lines += [f"tran 20p {math.ceil(stop_s * 1e12) / 1e3:.3f}n 0 50p", "wrdata model_tran.txt " + " ".join(VECTORS),
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n"
 
 
 def noise_deck(root, header, netlist):
@@ -260,7 +260,7 @@ def chain(data, tag, vdd18):
     return float(np.mean(rise)), float(np.mean(fall)), max(d for d, _ in paired.values())
 
 
-def offsets(values, roles, areas, vdd):
+def offsets(values, roles, areas):
     """Offset terms of each front end at its balance point, from the printed transconductances."""
     found = {}
     for tag, cm in FRONTS.items():
@@ -316,17 +316,15 @@ def probes_of(text):
 
 def simulate(root, folder, header, netlist):
     _, _, probes = probes_of(pathlib.Path(netlist).read_text())
-    body, _ = deck(root, header, netlist, probes, prbs.MODEL_STOP_S)
-    values = log_values(ngspice(folder, "model", body))
+    values = log_values(ngspice(folder, "model", deck(root, header, netlist, probes, prbs.MODEL_STOP_S)))
     values.update(log_values(ngspice(folder, "noise", noise_deck(root, header, netlist))))
     return values
 
 
 def analyse(folder, values, text, corner, vdd, vdd18):
     """The model from the fixtures' waveforms and the log's values, and its figures against the chains."""
-    roles, areas, probes = probes_of(text)
-    _, vectors = deck("", "", "", probes, prbs.MODEL_STOP_S)
-    data = measure.read_wrdata(folder / "model_tran.txt", vectors, prbs.MODEL_STOP_S * (1 - 1e-5))
+    roles, areas, _ = probes_of(text)
+    data = measure.read_wrdata(folder / "model_tran.txt", VECTORS, prbs.MODEL_STOP_S * (1 - 1e-5))
     fronts = {}
     for tag, cm in FRONTS.items():
         fronts[cm] = front(data, tag, vdd)
@@ -343,7 +341,7 @@ def analyse(folder, values, text, corner, vdd, vdd18):
         for direction, delay in shifter(data, tag, vdd, vdd18).items():
             shift[direction].append(delay)
     built = model.Model(corner, vdd, vdd18, fronts, amplitudes, prbs.MODEL_AMPLITUDE_CM, ramps, shift)
-    for cm, terms in offsets(values, roles, areas, vdd).items():
+    for cm, terms in offsets(values, roles, areas).items():
         built.offsets[cm] = model.Offset(a1=fronts[cm].a1, **terms)
 
     # the model against the whole macro
