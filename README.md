@@ -23,7 +23,7 @@ Pins: `inp`, `inn` (each leg 0 to 2.4 V; out is high when inp > inn), `out` (vdd
 
 ## Results
 
-Every figure below is from the whole CI run of commit fb16b95, `make test` (`.ci/run` on a clean clone); the commits after it change only the documents. Its `signoff run signoff/indrx130.toml` simulates the input stage and the detector as their extracted netlists (drawn in Magic, capacitance only, parallel fingers merged) and the bias, gain and shift blocks as schematics; "extracted" in the Netlist column means that. The block rows come from `signoff run signoff/indrx130_input.toml` and `signoff/indrx130_detect.toml` in the same run, on the extracted block alone. Corners are those of the locked limits: tt (3.3 V, 1.8 V, 27 C), ss_cold (3.0 V, 1.62 V, -40 C), ff_hot (3.6 V, 1.98 V, 100 C), fs_hot (slow NMOS, fast PMOS, 3.0 V, 1.62 V, 100 C) and sf_cold (fast NMOS, slow PMOS, 3.0 V, 1.62 V, -40 C). "Worst" is the worst corner's figure and where it was found; every corner's figures are in `doc/design_review.rst`, under the corner results of the whole CI run.
+Every figure below is from the whole CI run of commit fb16b95, `make test` (`.ci/run` on a clean clone); a last whole CI run of commit b5c2beb, after a small refactor of the model bench, gave every figure of the report to the last digit, and the commits after it change only the documents. Its `signoff run signoff/indrx130.toml` simulates the input stage and the detector as their extracted netlists (drawn in Magic, capacitance only, parallel fingers merged) and the bias, gain and shift blocks as schematics; "extracted" in the Netlist column means that. The block rows come from `signoff run signoff/indrx130_input.toml` and `signoff/indrx130_detect.toml` in the same run, on the extracted block alone. Corners are those of the locked limits: tt (3.3 V, 1.8 V, 27 C), ss_cold (3.0 V, 1.62 V, -40 C), ff_hot (3.6 V, 1.98 V, 100 C), fs_hot (slow NMOS, fast PMOS, 3.0 V, 1.62 V, 100 C) and sf_cold (fast NMOS, slow PMOS, 3.0 V, 1.62 V, -40 C). "Worst" is the worst corner's figure and where it was found; every corner's figures are in `doc/design_review.rst`, under the corner results of the whole CI run.
 
 | Row | Limit | Worst figure | Netlist | Run | Status |
 |---|---|---|---|---|---|
