@@ -13,7 +13,6 @@ build:
 # drawn blocks: each Magic script runs in a clean folder and writes CELL.gds there
 LAYOUTS := indrx130_input indrx130_detect
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-PYTHON_EXE ?= /opt/eda/bin/python3
 
 layout: $(LAYOUTS:%=build/layout/%.gds) $(LAYOUTS:%=build/layout/%.spice)
 
@@ -32,7 +31,7 @@ build/layout/%.spice: build/layout/%.gds rx/%.sp layout/extract.tcl layout/merge
 
 # pictures of the layouts for the docs
 pngs: layout
-	for cell in $(LAYOUTS); do $(PYTHON_EXE) layout/png.py build/layout/$$cell.gds doc/$$cell.png; done
+	for cell in $(LAYOUTS); do $(PYTHON) layout/png.py build/layout/$$cell.gds doc/$$cell.png; done
 
 # datasheet plots and generated tables from a finished sign-off folder; needs matplotlib
 RUN ?= build/signoff

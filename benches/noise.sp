@@ -26,6 +26,7 @@ option numdgt=7
 noise v(xrx.s1p, xrx.s1n) Vsrcp dec 20 1k 10g
 setplot noise2
 wrdata noise_total.txt onoise_total
+save v(xrx.s1p) v(xrx.s1n)
 tran 2p 4n
 wrdata noise_tran.txt v(xrx.s1p) v(xrx.s1n)
 .endc

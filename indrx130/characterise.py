@@ -88,7 +88,9 @@ VECTORS = ([f"v({node}_{tag})" for tag in list(FRONTS) + list(prbs.MODEL_AMPLITU
 
 
 def includes(root, header, netlist):
-    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+    pdk = os.environ.get("PDK_ROOT")
+    if not pdk:
+        raise MeasureError("PDK_ROOT not set")
     return [
         f'.include "{header}"',
         f'.include "{netlist}"',
@@ -117,7 +119,9 @@ def deck(root, header, netlist, probes, stop_s):
     ]
     for index in range(0, len(probes), 6):
         lines.append("print " + " ".join(probes[index:index + 6]))
-    lines += [f"tran 20p {math.ceil(stop_s * 1e12) / 1e3:.3f}n 0 50p", "wrdata model_tran.txt " + " ".join(VECTORS),
+    # only the vectors read back: with every node kept the run held 2.75 GB
+    lines += ["save " + " ".join(VECTORS),
+              f"tran 20p {math.ceil(stop_s * 1e12) / 1e3:.3f}n 0 50p", "wrdata model_tran.txt " + " ".join(VECTORS),
               ".endc", ".end"]
     return "\n".join(lines) + "\n"
 

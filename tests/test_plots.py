@@ -451,7 +451,6 @@ def test_garbled_values_fail(tmp_path):
 # drawing
 
 def test_plots_drawn(tmp_path):
-    pytest.importorskip("matplotlib")
     run, _ = fake_run(tmp_path)
     sheet = tmp_path / "datasheet.md"
     shutil.copy(pytest.root / "doc" / "datasheet.md", sheet)
