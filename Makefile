@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all build layout pngs plots sim test pytest signoff review crossings clean
+.PHONY: all build layout pngs plots sim test pytest signoff review crossings memory clean
 
 all: build layout
 
@@ -11,12 +11,12 @@ build:
 	$(PYTHON) -m indrx130.prbs benches/stim
 
 # drawn blocks: each Magic script runs in a clean folder and writes CELL.gds there
-LAYOUTS := indrx130_input indrx130_detect
+LAYOUTS := indrx130_input indrx130_detect indrx130_gain indrx130_shift
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 layout: $(LAYOUTS:%=build/layout/%.gds) $(LAYOUTS:%=build/layout/%.spice)
 
-build/layout/%.gds: layout/%.tcl
+build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	rm -rf build/layout/$*.work
 	mkdir -p build/layout/$*.work
 	cd build/layout/$*.work && $(MAGIC) ../../../layout/$*.tcl </dev/null >magic.log 2>&1 || { tail -20 magic.log; exit 1; }
@@ -67,6 +67,11 @@ review:
 # that the five corners leave out, each in its folder under build/crossings
 crossings: build layout
 	benches/review/crossings.sh
+
+# outside CI: peak resident memory and CPU time of every bench at tt, each in its folder under
+# build/memory; fails if a bench reaches 1 GB
+memory: build layout
+	benches/review/memory.sh
 
 clean:
 	rm -rf build

@@ -33,7 +33,7 @@ Xbias_cm235 iref_cm235 pd pd3_cm235 hold_cm235 vbni_cm235 vbpi_cm235 vbnd_cm235 
 Xinput_cm235 inp_cm235 inn_cm235 s1p_cm235 s1n_cm235 icn_cm235 icp_cm235 vbni_cm235 vbpi_cm235 vdd3 0 indrx130_input
 Xdetect_cm235 inp_cm235 inn_cm235 icn_cm235 icp_cm235 vbnd_cm235 vbpd_cm235 vdd3 0 indrx130_detect
 
-* the top cell's wire loads on the lines that leave for the gain stage and shifter, left out here
+* the lines that leave for the gain stage and shifter, which this bench leaves out, carry a wire's load
 Cw_vbng_cm005 vbng_cm005 0 10f
 Cw_pd3_cm005 pd3_cm005 0 8f
 Cw_vbng_cm235 vbng_cm235 0 10f

@@ -29,10 +29,10 @@ Xb inp_b inn_b out_b pd_b iref_b vdd3_b vdd18_b 0 indrx130
 Xflop_b 0 out_b 0 0 vdd18_b vdd18_b q_b sky130_fd_sc_hd__dfxtp_1
 Cwire_b out_b 0 4f
 
-* every terminal of the core devices (the output inverter, and the load flop through out), the
-* supplies, and the hold flag
-.save v(xa.xshift.buffered) v(out_a) v(vdd18_a) v(vdd3_a) v(xa.hold)
-.save v(xb.xshift.buffered) v(out_b) v(vdd18_b) v(vdd3_b) v(xb.hold)
+* every terminal of the core devices (the shifter's run inverter, NAND and output
+* inverter, and the load flop through out), the supplies, and the hold flag
+.save v(xa.xshift.shifted) v(xa.xshift.run) v(xa.xshift.nandmid) v(xa.xshift.buffered) v(out_a) v(vdd18_a) v(vdd3_a) v(xa.hold)
+.save v(xb.xshift.shifted) v(xb.xshift.run) v(xb.xshift.nandmid) v(xb.xshift.buffered) v(out_b) v(vdd18_b) v(vdd3_b) v(xb.hold)
 * 10 ps steps: at 20 ps the solver stalled on a data breakpoint at 98.67 ns
 .tran 10p 460n 0 10p
 
@@ -41,5 +41,5 @@ run
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-wrdata stress.txt v(xa.xshift.buffered) v(out_a) v(vdd18_a) v(vdd3_a) v(xa.hold) v(xb.xshift.buffered) v(out_b) v(vdd18_b) v(vdd3_b) v(xb.hold)
+wrdata stress.txt v(xa.xshift.shifted) v(xa.xshift.run) v(xa.xshift.nandmid) v(xa.xshift.buffered) v(out_a) v(vdd18_a) v(vdd3_a) v(xa.hold) v(xb.xshift.shifted) v(xb.xshift.run) v(xb.xshift.nandmid) v(xb.xshift.buffered) v(out_b) v(vdd18_b) v(vdd3_b) v(xb.hold)
 .endc

@@ -277,6 +277,74 @@ blocks on the schematic, whose figures are in the corner table below.
        design) the growth stays 43 to 58 ps, so the tail nodes' capacitance is not its cause.
        ``amplitude_growth`` stays pending.
 
+Review of the drawn core
+------------------------
+
+One round after the input stage and the detector were drawn and extracted and the model and
+datasheet were built. "CI run" is the whole CI run of ``make test`` named in the corner table
+below, with the input stage, the detector and the level shifter as their extracted netlists
+(capacitance only) and the gain stage and the bias cell on the schematic; the gain stage is
+drawn and extracted in its own configuration.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 6 25 42
+
+   * - ID
+     - Failing case
+     - Severity
+     - What was done
+     - Test or run, and what it showed
+   * - D1
+     - core_stress at data edges: buffered's pull-down, gated by inphase (a 3.6 V edge), let
+       go before the pull-up conducted, so buffered floated under vss while out was still high
+       (1.99275 V at ff_hot).
+     - major
+     - The shifter rebuilt: buffered is one static NAND2 of core devices on vdd18, of shifted
+       and run (the inverse of hold). shifted comes from a thick down-shift whose follower and
+       pull-down are gated by a cross-coupled NAND pair on vdd3 (up, down), both high for one
+       gate delay at each edge, so that every edge of shifted is make-before-break and the
+       3.3 V gate edges push shifted only the way it is going. Seventeen recorded attempts at
+       this topology, each with its figure and run, are in ``doc/failures.md``.
+     - TBD_D1
+   * - D2
+     - The hold-change events: Xholdp's slow gate, a contention window at hold entry, a
+       floating foot and a supply node under vss.
+     - major
+     - The sequencer, Xholdp, the switched foot and the switched down-shift supply are gone.
+       hold drives a core run inverter, and run the NAND; the NAND's middle node is tied to vss
+       in hold (Xnandtie) and Xshiftoff holds shifted at vss in hold, so no node floats in
+       either domain with the other supply off.
+     - TBD_D2
+   * - D3
+     - The wake booster is a closed loop without compensation, and vcas wakes in 26 to 34 ns.
+     - major
+     - Not in this revision: the bias cell is rebuilt open-loop next. Its locked row bias_wake
+       now runs on the schematic (``signoff/indrx130_bias.toml``, ``benches/bias.sp``).
+     - TBD_D3
+   * - D4
+     - The drawn pairs' dummies were separate cells on their own diffusion, and both edge
+       fingers of every row belonged to one half of its pair.
+     - major
+     - Every matched row of the input stage and the detector, tails and cascodes included,
+       redrawn with dummy gates abutted at the finger pitch on the same diffusion and tied as
+       shorted dummies, edge fingers shared between the halves (ABBA BAAB) and equal drain
+       strips; the gain stage and the shifter drawn the same way; the four block scripts on one
+       file of drawing helpers (``layout/draw.tcl``).
+     - TBD_D4
+   * - D5
+     - CI skipped a test: the plots test skipped without matplotlib.
+     - minor
+     - CI installs matplotlib.
+     - TBD_D5
+   * - D6
+     - The model bench kept every node, 2.5 to 2.75 GB a run, and the kernel killed it when
+       CI shared the machine.
+     - major
+     - Every bench saves only the vectors that it reads; the model bench runs as nine ngspice
+       starts, cmsweep as four and amplitude as three (``doc/failures.md``).
+     - TBD_D6
+
 Crossings of the corners
 ------------------------
 

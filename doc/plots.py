@@ -19,8 +19,8 @@ import numpy as np  # noqa: E402
 from indrx130 import prbs  # noqa: E402
 from indrx130.runfolder import (  # noqa: E402
     RunError, bench_cells, bench_figures, current_by_common_mode, delay_by_amplitude, delay_by_common_mode,
-    figure, fold_eye, layout_checks, load_config, netlist_label, netlists, read_model, read_report, read_values,
-    read_wave, replace_generated, row_records, rows_markdown, sample_figures, words)
+    figure, fold_eye, layout_checks, load_config, netlist_label, netlists, part_figures, read_model, read_report,
+    read_values, read_wave, replace_generated, row_records, rows_markdown, sample_figures, words)
 
 TOP = "indrx130"
 TYPICAL = "tt"
@@ -77,10 +77,12 @@ def collect(run):
     data["idd"] = {}
     data["pd_ua"] = {}
     for corner in names:
-        source = top / "spec" / "cmsweep" / corner / "post.log"
-        data["cmsweep"][corner] = delay_by_common_mode(bench_figures(top, "cmsweep", corner), source)
-        source = top / "spec" / "amplitude" / corner / "post.log"
-        data["amplitude"][corner] = delay_by_amplitude(bench_figures(top, "amplitude", corner), source)
+        source = top / "spec" / "cmsweep" / f"{corner}_part_*" / "post.log"
+        sweep = part_figures(top, "cmsweep", corner, len(prbs.CMSWEEP_PARTS))
+        data["cmsweep"][corner] = delay_by_common_mode(sweep, source)
+        source = top / "spec" / "amplitude" / f"{corner}_part_*" / "post.log"
+        amplitudes = part_figures(top, "amplitude", corner, len(prbs.AMPLITUDES))
+        data["amplitude"][corner] = delay_by_amplitude(amplitudes, source)
         source = top / "spec" / "prbs" / corner / "post.log"
         data["idd"][corner] = current_by_common_mode(bench_figures(top, "prbs", corner), source)
         source = top / "spec" / "wake" / corner / "post.log"

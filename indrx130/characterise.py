@@ -71,8 +71,31 @@ def input_roles(devices):
     return roles
 
 
-GAIN_ROLES = {"gain_pair": ["xinp", "xinn"], "gain_loads": ["xldp", "xldn"],
-              "gain_mirror_p": ["xpup", "xpmr"], "gain_mirror_n": ["xnmd", "xnpd"]}
+def gain_roles(devices):
+    """The matched devices of the gain stage, found by their nets as the input stage's are: the
+    pair on s1p and s1n, the PMOS diodes on its drains, the PMOS mirrors from those diodes, and the
+    NMOS mirror (the two devices on vss gated by one inner net that is neither vbn nor their own
+    drain). Shorted dummies (every terminal on one net) take no role."""
+    def find(kind, test):
+        return sorted(name for name, (d, g, s, m, _) in devices.items()
+                      if kind in m and len({d, g, s}) > 1 and test(d, g, s))
+
+    ends = lambda d, s: {d, s}
+    pair = find("nfet", lambda d, g, s: g in ("s1p", "s1n"))
+    tail = {net for name in pair for net in ends(devices[name][0], devices[name][2])
+            if all(net in ends(devices[other][0], devices[other][2]) for other in pair)}
+    drains = {net for name in pair for net in ends(devices[name][0], devices[name][2])} - tail
+    roles = {
+        "gain_pair": pair,
+        "gain_loads": find("pfet", lambda d, g, s: g in drains and g in ends(d, s) and "vdd3" in ends(d, s)),
+        "gain_mirror_p": find("pfet", lambda d, g, s: g in drains and g not in ends(d, s) and "vdd3" in ends(d, s)),
+        "gain_mirror_n": find("nfet", lambda d, g, s: "vss" in ends(d, s) and g not in ("vss", "vbn")
+                              and g not in ends(d, s)),
+    }
+    for role, names in roles.items():
+        if len(names) != 2:
+            raise MeasureError(f"indrx130_gain: {len(names)} devices for {role}, 2 expected")
+    return roles
 
 
 def probe(path, name, model_name):
@@ -81,10 +104,21 @@ def probe(path, name, model_name):
 
 # deck
 
-VECTORS = ([f"v({node}_{tag})" for tag in list(FRONTS) + list(prbs.MODEL_AMPLITUDES)
-            for node in ("inp", "inn", "s1p", "s1n", "s2")]
-           + [f"v({node}_{tag})" for tag in prbs.MODEL_SHIFT_RAMPS for node in ("s2", "out")]
-           + [f"v({node}_{tag})" for tag in CHAINS for node in ("inp", "inn", "out")])
+GROUPS = prbs.model_groups()
+
+
+def vectors(tags):
+    """The saved vectors of a group's fixtures, the only ones that the analysis reads."""
+    out = []
+    for tag in tags:
+        if tag in prbs.MODEL_SHIFT_RAMPS:
+            nodes = ("s2", "out")
+        elif tag in CHAINS:
+            nodes = ("inp", "inn", "out")
+        else:
+            nodes = ("inp", "inn", "s1p", "s1n", "s2")
+        out += [f"v({node}_{tag})" for node in nodes]
+    return out
 
 
 def includes(root, header, netlist):
@@ -104,12 +138,13 @@ def includes(root, header, netlist):
     ]
 
 
-def deck(root, header, netlist, probes, stop_s):
-    """Every fixture and the whole macros in one transient, after the front ends' balance point."""
-    lines = ["* indrx130 model bench: block characterisation and the whole macro at each common mode"]
+def deck(root, header, netlist, group, probes, stop_s):
+    """One group's fixtures in one transient, after the front ends' balance point."""
+    tags, _ = GROUPS[group]
+    lines = [f"* indrx130 model bench: {group}"]
     lines += includes(root, header, netlist)
     lines += [
-        f'.include "{root}/benches/stim/model300.inc"',
+        f'.include "{root}/benches/stim/model300_{group}.inc"',
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
@@ -119,10 +154,9 @@ def deck(root, header, netlist, probes, stop_s):
     ]
     for index in range(0, len(probes), 6):
         lines.append("print " + " ".join(probes[index:index + 6]))
-    # only the vectors read back: with every node kept the run held 2.75 GB
-    lines += ["save " + " ".join(VECTORS),
-              f"tran 20p {math.ceil(stop_s * 1e12) / 1e3:.3f}n 0 50p", "wrdata model_tran.txt " + " ".join(VECTORS),
-              ".endc", ".end"]
+    saved = " ".join(vectors(tags))
+    lines += ["save " + saved, f"tran 20p {math.ceil(stop_s * 1e12) / 1e3:.3f}n 0 50p",
+              f"wrdata model_{group}.txt " + saved, ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -306,10 +340,7 @@ def probes_of(text):
         kind = "n" if "nfet" in input_devices[names[0]][3] else "p"
         roles[role] = ([("xinput", name, input_devices[name][3]) for name in names], kind)
         areas[role] = input_devices[names[0]][4]
-    for role, names in GAIN_ROLES.items():
-        missing = [name for name in names if name not in gain_devices]
-        if missing:
-            raise MeasureError(f"indrx130_gain: no device {missing[0]}")
+    for role, names in gain_roles(gain_devices).items():
         kind = "n" if "nfet" in gain_devices[names[0]][3] else "p"
         roles[role] = ([("xgain", name, gain_devices[name][3]) for name in names], kind)
         areas[role] = gain_devices[names[0]][4]
@@ -320,7 +351,11 @@ def probes_of(text):
 
 def simulate(root, folder, header, netlist):
     _, _, probes = probes_of(pathlib.Path(netlist).read_text())
-    values = log_values(ngspice(folder, "model", deck(root, header, netlist, probes, prbs.MODEL_STOP_S)))
+    values = {}
+    for group, (tags, _) in GROUPS.items():
+        own = [line for line in probes if any(line.startswith(f"@m.x{tag}.") for tag in tags)]
+        text = ngspice(folder, f"model_{group}", deck(root, header, netlist, group, own, prbs.MODEL_STOP_S))
+        values.update(log_values(text))
     values.update(log_values(ngspice(folder, "noise", noise_deck(root, header, netlist))))
     return values
 
@@ -328,21 +363,24 @@ def simulate(root, folder, header, netlist):
 def analyse(folder, values, text, corner, vdd, vdd18):
     """The model from the fixtures' waveforms and the log's values, and its figures against the chains."""
     roles, areas, _ = probes_of(text)
-    data = measure.read_wrdata(folder / "model_tran.txt", VECTORS, prbs.MODEL_STOP_S * (1 - 1e-5))
+    waves = {}
+    for group, (tags, _) in GROUPS.items():
+        data = measure.read_wrdata(folder / f"model_{group}.txt", vectors(tags), prbs.MODEL_STOP_S * (1 - 1e-5))
+        waves.update(dict.fromkeys(tags, data))
     fronts = {}
     for tag, cm in FRONTS.items():
-        fronts[cm] = front(data, tag, vdd)
+        fronts[cm] = front(waves[tag], tag, vdd)
         if tag in NOISE_FRONTS:
             noise = values.get(f"noise_{tag}")
             if noise is None or not noise > 0:
                 raise MeasureError(f"{tag}: no positive noise total in the log")
             fronts[cm].noise_v = noise
     amplitudes = {0.1: fronts[prbs.MODEL_AMPLITUDE_CM]}
-    amplitudes.update({swing: front(data, tag, vdd) for tag, swing in prbs.MODEL_AMPLITUDES.items()})
+    amplitudes.update({swing: front(waves[tag], tag, vdd) for tag, swing in prbs.MODEL_AMPLITUDES.items()})
     ramps = list(prbs.MODEL_SHIFT_RAMPS.values())
     shift = {model.RISE: [], model.FALL: []}
     for tag in prbs.MODEL_SHIFT_RAMPS:
-        for direction, delay in shifter(data, tag, vdd, vdd18).items():
+        for direction, delay in shifter(waves[tag], tag, vdd, vdd18).items():
             shift[direction].append(delay)
     built = model.Model(corner, vdd, vdd18, fronts, amplitudes, prbs.MODEL_AMPLITUDE_CM, ramps, shift)
     for cm, terms in offsets(values, roles, areas).items():
@@ -351,7 +389,7 @@ def analyse(folder, values, text, corner, vdd, vdd18):
     # the model against the whole macro
     comparison = {}
     for tag, cm in CHAINS.items():
-        chain_rise, chain_fall, chain_max = chain(data, tag, vdd18)
+        chain_rise, chain_fall, chain_max = chain(waves[tag], tag, vdd18)
         model_rise, model_fall = built.mean_delays(prbs.MODEL_BITS, cm, first_bit=prbs.MODEL_FIRST_BIT)
         comparison[tag[len("chain_"):]] = {
             "common_mode_v": cm, "chain_tplh_s": chain_rise, "chain_tphl_s": chain_fall, "chain_tpd_max_s": chain_max,

@@ -251,6 +251,27 @@ def receive(path, tags, bit_s, start_s, settle, count, threshold, currents=True)
     return figures
 
 
+def part_tags(bench):
+    """Macro tags of this run's part of the cmsweep or amplitude bench, slot by slot."""
+    value = os.environ.get("SIGNOFF_PART")
+    if value is None:
+        raise MeasureError("SIGNOFF_PART is not set")
+    try:
+        return prbs.part_tags(bench, int(value))
+    except ValueError as error:
+        raise MeasureError(f"part {value!r}: {error}") from None
+
+
+def slots_named(figures, tags):
+    """Figures of the macro in slot k renamed for the tag of that macro."""
+    named = {}
+    for name, value in figures.items():
+        for number, tag in enumerate(tags, start=1):
+            name = name.replace(f"_{prbs.slot(number)}_", f"_{tag}_")
+        named[name] = value
+    return named
+
+
 def amplitude(path, groups, bit_s, start_s, settle, count, threshold):
     """Errors and largest delay over every macro, and each amplitude's spread over its common modes."""
     tags = [tag for macros in groups.values() for tag in macros]
@@ -295,8 +316,9 @@ def offset(up_path, down_path, tags, threshold):
     return figures
 
 
-def settle_time(t, v, release_s, fraction=0.05, tail_s=10e-9):
-    """Time from release_s until v stays within fraction of its step of its final value.
+def settle_time(t, v, release_s, fraction=0.05, tail_s=10e-9, reference=None):
+    """Time from release_s until v stays within fraction of its step of its final value, or
+    within fraction of its final value measured from reference, when that is given.
 
     The final value is the mean over the last tail_s; the step runs from the value at release_s."""
     tail = t >= t[-1] - tail_s
@@ -304,14 +326,15 @@ def settle_time(t, v, release_s, fraction=0.05, tail_s=10e-9):
     step = final - float(sample(t, v, release_s))
     if abs(step) < 1e-3:
         raise MeasureError(f"no step after release ({step * 1e3:.2f} mV)")
-    outside = np.nonzero((t > release_s) & (np.abs(v - final) > fraction * abs(step)))[0]
+    band = fraction * abs(step if reference is None else final - reference)
+    outside = np.nonzero((t > release_s) & (np.abs(v - final) > band))[0]
     if len(outside) == 0:
         return 0.0
     last = outside[-1]
     if last == len(t) - 1:
         raise MeasureError("still outside the band at the end of the run")
     # band edge crossed between the last sample outside and the next
-    edge = final + np.sign(v[last] - final) * fraction * abs(step)
+    edge = final + np.sign(v[last] - final) * band
     crossing = t[last] + (edge - v[last]) / (v[last + 1] - v[last]) * (t[last + 1] - t[last])
     return float(crossing - release_s)
 
@@ -469,6 +492,94 @@ def detect(path, ramps, stop_s, fraction=0.1, final_s=2e-9, quiet_s=10e-9, commo
         "idd_top_ua": own[top] * 1e6,
         "idd_bottom_ua": own[bottom] * 1e6,
     }
+
+
+def steady_supply(data, column, tolerance=1e-3):
+    """The level of a supply saved beside the signals, which must hold still through the run."""
+    v = data[column]
+    level = float(np.mean(v))
+    if level <= 0 or np.ptp(v) > tolerance * level:
+        raise MeasureError(f"{column} is not a steady supply ({np.min(v):.4g} to {np.max(v):.4g} V)")
+    return level
+
+
+def gain(path, bit_s, start_s, settle, count):
+    """Gain stage alone (benches/gain.sp): delay from the crossing of s1p and s1n to s2 crossing
+    vdd3/2, edges paired by bit index. s1 must carry the PRBS7 bits, and every output edge of the
+    measured bits must be there, once, the right way, with every bit received."""
+    data = read_wrdata(path, ["v(s1p)", "v(s1n)", "v(s2)", "v(vdd3)"], start_s + (settle + count + 0.5) * bit_s)
+    threshold = steady_supply(data, "v(vdd3)") / 2
+    first, last = settle, settle + count
+    link = Link(data["scale"], data["v(s1p)"] - data["v(s1n)"], data["v(s2)"], threshold, bit_s, start_s, last)
+    if list(link.bits) != prbs.prbs_bits(settle)[:last]:
+        raise MeasureError("s1p - s1n does not carry the PRBS7 bits")
+    latency = link.latency_forward()
+    if latency is None:
+        raise MeasureError("s2 has no edge that follows s1")
+    paired, unpaired = link.pair(latency)
+    missing = [int(k) for k in link.in_bits if first <= k < last and k not in paired]
+    extra = [int(k) for k in unpaired if first <= k < last]
+    if missing or extra:
+        raise MeasureError(f"s2 edges missing at bits {missing[:5]}, extra or the wrong way at bits {extra[:5]}")
+    right = link.received(latency, first, last)
+    if not np.all(right):
+        raise MeasureError(f"s2 wrong at bit {first + int(np.argmin(right))}")
+    rise, fall = link.delays(latency, first, last)
+    if len(rise) == 0 or len(fall) == 0 or min(np.min(rise), np.min(fall)) <= 0:
+        raise MeasureError("an edge of s2 comes before its edge of s1, or one direction has none")
+    return {
+        "tpd_max_ns": max(float(np.max(rise)), float(np.max(fall))) * 1e9,
+        "tplh_ps": float(np.mean(rise)) * 1e12,
+        "tphl_ps": float(np.mean(fall)) * 1e12,
+        "pwd_ps": abs(float(np.mean(rise)) - float(np.mean(fall))) * 1e12,
+    }
+
+
+# bias cell alone (benches/bias.sp): each line and the rail that its load capacitor returns to
+BIAS_LINES = [("vbni", "vss"), ("vbpi", "vdd3"), ("vbnd", "vss"), ("vbpd", "vdd3"), ("vbng", "vss")]
+BIAS_STOP_S = 650e-9
+
+
+def bias(path, lines, threshold, stop_s, fraction=0.02, asleep_s=200e-9, tail_s=20e-9, steady_s=100e-9,
+         least_step=0.2):
+    """Wake of the bias cell: from pd's fall until each line stays within fraction of its final
+    value, measured from its own rail (vss for an N line, vdd3 for a P line), the largest of the
+    lines. pd must be high from the start for asleep_s or longer and fall once; each line's final
+    value is its mean over the last tail_s, and over the last steady_s it must hold within a
+    quarter of its band; each line must move at wake by least_step of its final value or more."""
+    data = read_wrdata(path, ["v(pd)", "v(vdd3)"] + [f"v({line})" for line, _ in lines], stop_s)
+    t = data["scale"]
+    vdd3 = steady_supply(data, "v(vdd3)")
+    times, directions = crossings(t, data["v(pd)"], threshold)
+    if data["v(pd)"][0] <= threshold or len(times) != 1 or directions[0] > 0:
+        raise MeasureError("pd is not high from the start and falling once")
+    release = float(times[0])
+    if release - t[0] < asleep_s:
+        raise MeasureError(f"power-down lasts only {(release - t[0]) * 1e9:.1f} ns")
+    tail = t >= t[-1] - tail_s
+    steady = t >= t[-1] - steady_s
+    figures = {}
+    for line, rail in lines:
+        v = data[f"v({line})"]
+        reference = vdd3 if rail == "vdd3" else 0.0
+        final = float(np.mean(v[tail]))
+        band = fraction * abs(final - reference)
+        if band < 1e-3:
+            raise MeasureError(f"{line} sits at its rail ({final:.4g} V)")
+        if np.ptp(v[steady]) > band / 4:
+            raise MeasureError(f"{line} still moves {np.ptp(v[steady]) * 1e3:.2f} mV at the end of the run")
+        if abs(final - float(sample(t, v, release))) < least_step * abs(final - reference):
+            raise MeasureError(f"{line} hardly moves at wake")
+        try:
+            settle = settle_time(t, v, release, fraction, tail_s, reference=reference)
+        except MeasureError as error:
+            raise MeasureError(f"{line}: {error}") from None
+        figures[f"wake_{line}_ns"] = settle * 1e9
+        figures[f"{line}_v"] = final
+    worst = max(lines, key=lambda pair: figures[f"wake_{pair[0]}_ns"])[0]
+    print(f"bias: slowest line {worst}", file=sys.stderr)
+    figures["wake_ns"] = figures[f"wake_{worst}_ns"]
+    return figures
 
 
 def held_level(t, v, hold_s):
@@ -699,7 +810,7 @@ WAKE_LINES = ["xrx.vbni", "xrx.vbpi", "xrx.vbnd", "xrx.vbpd", "xrx.vbng"]
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("bench", choices=["prbs", "prbs500", "edges", "cmsweep", "amplitude", "offset", "wake",
-                                          "cmstep", "stress", "noise", "detect", "booster"])
+                                          "cmstep", "stress", "noise", "detect", "booster", "gain", "bias"])
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
     parser.add_argument("--nodes", default="", help="stress: node names, comma-separated, groups split by ;")
     parser.add_argument("--watch", default="",
@@ -720,11 +831,17 @@ def main(argv=None):
                               len(prbs.EDGES_PATTERN), threshold, currents=False)
             figures.pop("errors")
         elif args.bench == "cmsweep":
-            figures = receive(folder / "cmsweep.txt", list(prbs.CMSWEEP), 1 / 300e6, prbs.PRBS_START_S,
-                              prbs.CMSWEEP_SETTLE_BITS, prbs.CMSWEEP_BITS, threshold, currents=False)
+            tags = part_tags("cmsweep")
+            slots = [prbs.slot(number) for number in range(1, len(tags) + 1)]
+            figures = slots_named(receive(folder / "cmsweep.txt", slots, 1 / 300e6, prbs.PRBS_START_S,
+                                          prbs.CMSWEEP_SETTLE_BITS, prbs.CMSWEEP_BITS, threshold,
+                                          currents=False), tags)
         elif args.bench == "amplitude":
-            figures = amplitude(folder / "amplitude.txt", prbs.amplitude_groups(), 1 / 300e6, prbs.PRBS_START_S,
-                                prbs.PRBS_SETTLE_BITS, 127, threshold)
+            tags = part_tags("amplitude")
+            name = next(name for name, macros in prbs.amplitude_groups().items() if tags[0] in macros)
+            slots = {prbs.slot(number): None for number in range(1, len(tags) + 1)}
+            figures = slots_named(amplitude(folder / "amplitude.txt", {name: slots}, 1 / 300e6, prbs.PRBS_START_S,
+                                            prbs.PRBS_SETTLE_BITS, 127, threshold), tags)
         elif args.bench == "offset":
             figures = offset(folder / "offset_up.txt", folder / "offset_down.txt", tags, threshold)
         elif args.bench == "wake":
@@ -741,6 +858,10 @@ def main(argv=None):
             figures = detect(folder / "detect.txt", DETECT_RAMPS, DETECT_STOP_S)
         elif args.bench == "booster":
             figures = booster(folder / "booster.txt", ["cm005", "cm235"], threshold)
+        elif args.bench == "gain":
+            figures = gain(folder / "gain.txt", 1 / 300e6, prbs.PRBS_START_S, prbs.PRBS_SETTLE_BITS, 127)
+        elif args.bench == "bias":
+            figures = bias(folder / "bias.txt", BIAS_LINES, threshold, BIAS_STOP_S)
         else:
             groups = [[node for node in group.split(",") if node] for group in args.nodes.split(";")]
             if not groups or any(len(group) < 2 for group in groups):

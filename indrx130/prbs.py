@@ -101,6 +101,15 @@ CMSWEEP = {f"cm{round(v * 100):03d}": v for v in
 CMSWEEP_SETTLE_BITS = 8
 CMSWEEP_BITS = 24
 
+# Each kit device costs ngspice about 0.8 MB, so a deck of sixteen macros holds 1.5 GB: the
+# sweeps run in parts of a few macros, one ngspice start a part (signoff's `at`), each macro in
+# a numbered slot that the measurement maps back to its common mode.
+CMSWEEP_PARTS = [list(CMSWEEP)[first:first + 4] for first in range(0, len(CMSWEEP), 4)]
+
+
+def slot(number):
+    return f"slot{number}"
+
 # Differential amplitudes at the pins (V), each at the lowest, middle and highest common mode
 # that keeps both legs within 0 to 2.4 V.
 AMPLITUDES = [0.1, 0.2, 0.45]
@@ -116,6 +125,14 @@ def amplitude_groups():
         name = f"a{round(amplitude * 1000):03d}"
         groups[name] = {f"{name}_cm{round(cm * 1000):04d}": (cm, amplitude) for cm in (low, 1.2, high)}
     return groups
+
+
+def part_tags(bench, part):
+    """Macro tags of one part of the cmsweep or amplitude bench (numbered from 1), slot by slot."""
+    parts = CMSWEEP_PARTS if bench == "cmsweep" else [list(macros) for macros in amplitude_groups().values()]
+    if not 1 <= part <= len(parts):
+        raise ValueError(f"{bench} has parts 1 to {len(parts)}, not {part}")
+    return parts[part - 1]
 
 
 # Model bench: one short pattern for every fixture, with runs of one, two and three bits before
@@ -160,19 +177,43 @@ def model_shift(tag, ramp_s):
     ])
 
 
-def model_fixtures():
-    parts = [model_front(f"front_{tag}", cm, SWING_V) for tag, cm in CMSWEEP.items()]
-    parts += [model_front(tag, MODEL_AMPLITUDE_CM, swing) for tag, swing in MODEL_AMPLITUDES.items()]
-    parts += [model_shift(tag, ramp) for tag, ramp in MODEL_SHIFT_RAMPS.items()]
-    parts += [static_macro(MODEL_BITS, f"chain_{tag}", cm, label=f"whole macro at common mode {cm} V")
-              for tag, cm in CMSWEEP.items()]
-    return "\n".join(parts)
+def model_groups():
+    """{group: (fixture tags, include text)} of the model bench, one ngspice start a group, each
+    a few macros' worth of devices (see CMSWEEP_PARTS)."""
+    groups = {}
+    for part, tags in enumerate(CMSWEEP_PARTS, start=1):
+        fronts = {f"front_{tag}": model_front(f"front_{tag}", CMSWEEP[tag], SWING_V) for tag in tags}
+        groups[f"fronts{part}"] = fronts
+    amplitudes = {tag: model_front(tag, MODEL_AMPLITUDE_CM, swing) for tag, swing in MODEL_AMPLITUDES.items()}
+    amplitudes.update({tag: model_shift(tag, ramp) for tag, ramp in MODEL_SHIFT_RAMPS.items()})
+    groups["amplitudes"] = amplitudes
+    for part, tags in enumerate(CMSWEEP_PARTS, start=1):
+        groups[f"chains{part}"] = {
+            f"chain_{tag}": static_macro(MODEL_BITS, f"chain_{tag}", CMSWEEP[tag],
+                                         label=f"whole macro at common mode {CMSWEEP[tag]} V")
+            for tag in tags}
+    return {name: (list(fixtures), "\n".join(fixtures.values())) for name, fixtures in groups.items()}
 
 
 def prbs_bits(settle=PRBS_SETTLE_BITS):
     """Settling bits (the end of the sequence, so the pattern runs on unbroken), then the 127 bits."""
     sequence = prbs7()
     return sequence[-settle:] + sequence
+
+
+def macro_and_load(tag):
+    """Termination, supplies, macro, load and saved vectors of one macro whose legs are srcp/srcn_TAG."""
+    return [
+        f"Rsp_{tag} srcp_{tag} inp_{tag} 50",
+        f"Rsn_{tag} srcn_{tag} inn_{tag} 50",
+        f"Rterm_{tag} inp_{tag} inn_{tag} 100",
+        f"Vvdd3_{tag} vdd3_{tag} 0 {{vdd}}",
+        f"Iref_{tag} vdd3_{tag} iref_{tag} 20u",
+        f"Xrx_{tag} inp_{tag} inn_{tag} out_{tag} pd iref_{tag} vdd3_{tag} vdd18 0 indrx130",
+        f"Xflop_{tag} 0 out_{tag} 0 0 vload vload q_{tag} sky130_fd_sc_hd__dfxtp_1",
+        f"Cwire_{tag} out_{tag} 0 4f",
+        f".save v(inp_{tag}) v(inn_{tag}) v(out_{tag})",
+    ]
 
 
 def static_macro(bits, tag, common_mode, swing_v=SWING_V, label=None):
@@ -183,15 +224,68 @@ def static_macro(bits, tag, common_mode, swing_v=SWING_V, label=None):
         f"* {label or f'common mode {common_mode} V'}",
         pwl_line(f"Vsrcp_{tag}", f"srcp_{tag}", positive),
         pwl_line(f"Vsrcn_{tag}", f"srcn_{tag}", negative),
-        f"Rsp_{tag} srcp_{tag} inp_{tag} 50",
-        f"Rsn_{tag} srcn_{tag} inn_{tag} 50",
-        f"Rterm_{tag} inp_{tag} inn_{tag} 100",
-        f"Vvdd3_{tag} vdd3_{tag} 0 {{vdd}}",
-        f"Iref_{tag} vdd3_{tag} iref_{tag} 20u",
-        f"Xrx_{tag} inp_{tag} inn_{tag} out_{tag} pd iref_{tag} vdd3_{tag} vdd18 0 indrx130",
-        f"Xflop_{tag} 0 out_{tag} 0 0 vload vload q_{tag} sky130_fd_sc_hd__dfxtp_1",
-        f"Cwire_{tag} out_{tag} 0 4f",
-        f".save v(inp_{tag}) v(inn_{tag}) v(out_{tag})",
+    ] + macro_and_load(tag))
+
+
+def parted_macros(bits, parts):
+    """Macros of a bench run in parts, parts[p][k] = (common mode, amplitude) of slot k in part p + 1.
+    Each slot's legs are its common mode plus or minus its amplitude times one unit data wave, both
+    chosen by run_part, which the deck sets from signoff's part."""
+    def choice(values):
+        cases = " : ".join(f"run_part == {part} ? {value:g}" for part, value in enumerate(values[:-1], start=1))
+        return f"{{{cases} : {values[-1]:g}}}"
+
+    lines = ["* unit data wave", pwl_line("Vdata", "data", data_wave(bits, 1 / 300e6, PRBS_START_S))]
+    for number in range(1, len(parts[0]) + 1):
+        tag = slot(number)
+        lines += [
+            f"* {tag}: " + ", ".join(f"part {part} +-{macros[number - 1][1] * 1000:g} mV at {macros[number - 1][0]:g} V"
+                                     for part, macros in enumerate(parts, start=1)),
+            f".param cm_{tag} = {choice([macros[number - 1][0] for macros in parts])}",
+            f".param swing_{tag} = {choice([macros[number - 1][1] for macros in parts])}",
+            f"Vcm_{tag} cm_{tag} 0 {{cm_{tag}}}",
+            f"Esrcp_{tag} srcp_{tag} cm_{tag} data 0 {{swing_{tag}}}",
+            f"Esrcn_{tag} srcn_{tag} cm_{tag} data 0 {{-swing_{tag}}}",
+        ] + macro_and_load(tag)
+    return "\n".join(lines)
+
+
+# Shifter bench: s2's source carries PRBS7 with 0.5 ns edges, and hold, with pd3 or alone, rises
+# for 30 ns and falls again with 100 ps edges four times, each edge in the middle of a bit: both
+# together once while s2 is high and once while it is low, then hold alone the same.
+SHIFT_EDGE_S = 0.5e-9
+SHIFT_HOLD_EDGE_S = 100e-12
+SHIFT_HOLD_BITS = 9
+SHIFT_PULSES = [(25, True), (45, True), (73, False), (98, False)]  # first bit, pd3 raised too
+SHIFT_STOP_S = PRBS_START_S + 127 / 300e6
+
+
+def shift_stimulus():
+    """Unit sources (0 to 1) of the shifter bench: data, hold, pd3; and the edges that out must make."""
+    bits = prbs7()
+    bit_s = 1 / 300e6
+    data = [(t, (v + 1) / 2) for t, v in data_wave(bits, bit_s, PRBS_START_S, SHIFT_EDGE_S)]
+    hold, pd3, windows = [(0.0, 0.0)], [(0.0, 0.0)], []
+    for first, with_pd3 in SHIFT_PULSES:
+        rise = PRBS_START_S + (first + 0.5) * bit_s
+        fall = rise + SHIFT_HOLD_BITS * bit_s
+        pulse = [(rise, 0.0), (rise + SHIFT_HOLD_EDGE_S, 1.0), (fall, 1.0), (fall + SHIFT_HOLD_EDGE_S, 0.0)]
+        hold += pulse
+        if with_pd3:
+            pd3 += pulse
+        windows.append((rise, fall))
+    # out follows the data and is low while hold is up: its level at each quarter and three
+    # quarters of a bit
+    levels = []
+    for k, bit in enumerate(bits):
+        for when in (PRBS_START_S + (k + 0.25) * bit_s, PRBS_START_S + (k + 0.75) * bit_s):
+            levels.append(0 if any(rise <= when <= fall for rise, fall in windows) else bit)
+    edges = sum(1 for a, b in zip(levels, levels[1:]) if a != b)
+    return "\n".join([
+        pwl_line("Vdata", "data", data),
+        pwl_line("Vholdunit", "holdunit", hold),
+        pwl_line("Vpd3unit", "pd3unit", pd3),
+        f".csparam out_edges={edges}",
     ])
 
 
@@ -221,14 +315,10 @@ def stimuli():
                                        PRBS_START_S, COMMON_MODES)
 
     bits = prbs_bits(CMSWEEP_SETTLE_BITS)[:CMSWEEP_SETTLE_BITS + CMSWEEP_BITS]
-    files["cmsweep300.inc"] = "\n".join(static_macro(bits, tag, CMSWEEP[tag]) for tag in CMSWEEP)
-
-    amplitude = []
-    for macros in amplitude_groups().values():
-        for tag, (common_mode, swing) in macros.items():
-            label = f"+-{round(swing * 1000)} mV at common mode {common_mode} V"
-            amplitude.append(static_macro(prbs_bits(), tag, common_mode, swing, label))
-    files["amplitude300.inc"] = "\n".join(amplitude)
+    files["cmsweep300.inc"] = parted_macros(bits, [[(CMSWEEP[tag], SWING_V) for tag in tags]
+                                                   for tags in CMSWEEP_PARTS])
+    files["amplitude300.inc"] = parted_macros(prbs_bits(), [list(macros.values())
+                                                            for macros in amplitude_groups().values()])
 
     toggle_bits = WAKE_PD_BITS + int(round(WAKE_TOGGLE_S * 300e6))
     wake_bits = [1 - (k % 2) for k in range(toggle_bits)] + prbs7() + [0, 1]
@@ -240,7 +330,9 @@ def stimuli():
     positive, negative = legs(data_wave(step_bits, 1 / 300e6, 0.0), cmstep_wave())
     files["cmstep300.inc"] = "\n".join([pwl_line("Vsrcp", "srcp", positive),
                                         pwl_line("Vsrcn", "srcn", negative)])
-    files["model300.inc"] = model_fixtures()
+    for group, (_, text) in model_groups().items():
+        files[f"model300_{group}.inc"] = text
+    files["shift300.inc"] = shift_stimulus()
     return files
 
 

@@ -62,6 +62,20 @@ def bench_figures(config_folder, bench, corner):
     return read_figures(pathlib.Path(config_folder) / "spec" / bench / corner / "post.log")
 
 
+def part_figures(config_folder, bench, corner, parts):
+    """The figures of a bench run in parts (CORNER_part_N), merged. A name that more than one part
+    prints (errors, tpd_max_ns) belongs to its part alone and is left out."""
+    merged, seen = {}, set()
+    for part in range(1, parts + 1):
+        for name, value in bench_figures(config_folder, bench, f"{corner}_part_{part}").items():
+            if name in seen:
+                merged.pop(name, None)
+            else:
+                merged[name] = value
+            seen.add(name)
+    return merged
+
+
 def figure(figures, name, source):
     if name not in figures:
         raise RunError(f"{source}: no figure {name}")
@@ -461,6 +475,10 @@ def run_text(row, rows_values, corners):
     names = [corner["name"] for corner in corners]
     if len(wheres) > 1 and sorted(wheres) == sorted(names):
         return f"{bench}, {len(wheres)} corners"
+    parts = [re.fullmatch(r"(\S+) part=(\d+)", where) for where in wheres]
+    if all(parts) and sorted({match[1] for match in parts}) == sorted(names):
+        count = len({match[2] for match in parts})
+        return f"{bench}, {len(names)} corners, {count} parts each"
     return f"{bench}, {', '.join(wheres)}"
 
 

@@ -14,10 +14,9 @@ Xgain s1p s1n s2 vbng vdd3 vss indrx130_gain
 Xshift s2 hold pd3 out vdd3 vdd18 vss indrx130_shift
 
 * wire loads between the schematic blocks
-* The nets that reach a drawn block (inp, inn, icn, icp, s1p, s1n and the input stage's and
-* detector's bias lines) carry their extracted wiring instead, 15 to 90 fF each.
-Cw_s2 s2 vss 4f
+* The nets that reach a drawn block (inp, inn, icn, icp, s1p, s1n, s2, pd3, hold and the input
+* stage's and detector's bias lines) carry their extracted wiring instead. The wires between
+* blocks come with the whole macro's layout.
 Cw_vbng vbng vss 10f
-Cw_pd3 pd3 vss 8f
 
 .ends indrx130

@@ -13,8 +13,8 @@ xl2 s1p s1p vdd3 vdd3 sky130_fd_pr__pfet_g5v0d10v5 w=32 l=0.5 nf=8 ad=5.8 as=5.8
 * cross-coupled NMOS pair on its own tail
 * Its current is bounded by xtx and only ever sinks, so it cannot pull either s1 node to vdd3
 * at a large input the way a cross-coupled PMOS did.
-xx1 s1n s1p xs vss sky130_fd_pr__nfet_g5v0d10v5 w=24 l=0.5 nf=6 ad=4.64 as=4.64 pd=34.32 ps=34.32                       $ gm near a third of the load's: lifts A1 by about 1.5, far from latching
-xx2 s1p s1n xs vss sky130_fd_pr__nfet_g5v0d10v5 w=24 l=0.5 nf=6 ad=4.64 as=4.64 pd=34.32 ps=34.32                       $ matches xx1
+xx1 s1n s1p xs vss sky130_fd_pr__nfet_g5v0d10v5 w=24 l=0.5 nf=8 ad=4.35 as=4.35 pd=32.9 ps=32.9                         $ gm near a third of the load's: lifts A1 by about 1.5, far from latching; 3 um fingers for ABBA BAAB
+xx2 s1p s1n xs vss sky130_fd_pr__nfet_g5v0d10v5 w=24 l=0.5 nf=8 ad=4.35 as=4.35 pd=32.9 ps=32.9                         $ matches xx1
 xtx xs vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=24 l=1 nf=6 ad=4.64 as=4.64 pd=34.32 ps=34.32                         $ 6 x 10 uA
 
 * P input pair, wells on vdd3, 20 fingers of 10 x 0.8 each
@@ -32,14 +32,14 @@ xk2 dp2 vbp vdd3 vdd3 sky130_fd_pr__pfet_g5v0d10v5 w=32 l=1 nf=4 ad=6.96 as=6.96
 * NMOS mirrors onto s1, wide-swing cascode
 * The diode's drain sits at the same vcas - Vgs as the output's, so each output carries its
 * diode's current at any s1 level; dp1 and dp2 stay one Vgs above vss for the P pair's headroom.
-xcd1 dp1 vcas md1 vss sky130_fd_pr__nfet_g5v0d10v5 w=100 l=0.5 nf=10 ad=17.4 as=17.4 pd=123.48 ps=123.48                  $ same unit as the mirror
-xd1 md1 dp1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=100 l=0.5 nf=10 ad=17.4 as=17.4 pd=123.48 ps=123.48                    $ wide so Vgs stays below the P drain limit at fs_hot with compensation on
+xcd1 dp1 vcas md1 vss sky130_fd_pr__nfet_g5v0d10v5 w=100 l=0.5 nf=10 ad=17.4 as=17.4 pd=123.48 ps=123.48                  $ as wide as the mirror
+xd1 md1 dp1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=100 l=0.5 nf=8 ad=18.125 as=18.125 pd=127.9 ps=127.9                  $ wide so Vgs stays below the P drain limit at fs_hot with compensation on; 12.5 um fingers: one centroid for all four halves
 xc1 s1p vcas mm1 vss sky130_fd_pr__nfet_g5v0d10v5 w=100 l=0.5 nf=10 ad=17.4 as=17.4 pd=123.48 ps=123.48                   $ matches xcd1
-xm1 mm1 dp1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=100 l=0.5 nf=10 ad=17.4 as=17.4 pd=123.48 ps=123.48                    $ 1:1 with xd1 so both pairs weigh alike at s1
+xm1 mm1 dp1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=100 l=0.5 nf=8 ad=18.125 as=18.125 pd=127.9 ps=127.9                  $ 1:1 with xd1 so both pairs weigh alike at s1
 xcd2 dp2 vcas md2 vss sky130_fd_pr__nfet_g5v0d10v5 w=100 l=0.5 nf=10 ad=17.4 as=17.4 pd=123.48 ps=123.48                  $ matches xcd1
-xd2 md2 dp2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=100 l=0.5 nf=10 ad=17.4 as=17.4 pd=123.48 ps=123.48                    $ matches xd1
+xd2 md2 dp2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=100 l=0.5 nf=8 ad=18.125 as=18.125 pd=127.9 ps=127.9                  $ matches xd1
 xc2 s1n vcas mm2 vss sky130_fd_pr__nfet_g5v0d10v5 w=100 l=0.5 nf=10 ad=17.4 as=17.4 pd=123.48 ps=123.48                   $ matches xcd1
-xm2 mm2 dp2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=100 l=0.5 nf=10 ad=17.4 as=17.4 pd=123.48 ps=123.48                    $ matches xd1
+xm2 mm2 dp2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=100 l=0.5 nf=8 ad=18.125 as=18.125 pd=127.9 ps=127.9                  $ matches xd1
 
 * cascode bias
 xbp vcas vbp vdd3 vdd3 sky130_fd_pr__pfet_g5v0d10v5 w=16 l=1 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16                    $ 2 x 10 uA

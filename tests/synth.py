@@ -94,16 +94,18 @@ def receive_file(path, bit_s, delays, bits=None, currents=None, stop_s=None, **o
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
 
-def run_measure_process(bench, folder, *extra):
+def run_measure_process(bench, folder, *extra, part=None):
     """Run `python3 -m indrx130.measure BENCH` on a folder, as signoff's post does: the finished process."""
     env = {"SIGNOFF_VDD18": str(VDD18), "PATH": "/usr/bin:/bin"}
+    if part is not None:
+        env["SIGNOFF_PART"] = str(part)
     return subprocess.run([sys.executable, "-m", "indrx130.measure", bench, "--dir", str(folder), *extra],
                           capture_output=True, text=True, env=env, cwd=str(ROOT))
 
 
-def run_measure(bench, folder, *extra):
+def run_measure(bench, folder, *extra, part=None):
     """Run the measurement on a folder: its exit code and its figures."""
-    result = run_measure_process(bench, folder, *extra)
+    result = run_measure_process(bench, folder, *extra, part=part)
     figures = {}
     for line in result.stdout.splitlines():
         name, _, value = line.partition(" = ")

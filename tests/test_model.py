@@ -191,6 +191,33 @@ def test_missing_device_fails():
         characterise.subckt_devices(SCHEMATIC_INPUT, "indrx130_nokit")
 
 
+SCHEMATIC_GAIN = (synth.ROOT / "rx" / "indrx130_gain.sp").read_text()
+
+
+def test_gain_roles_of_the_schematic():
+    roles = characterise.gain_roles(characterise.subckt_devices(SCHEMATIC_GAIN, "indrx130_gain"))
+    assert roles == {"gain_pair": ["xinn", "xinp"], "gain_loads": ["xldn", "xldp"],
+                     "gain_mirror_p": ["xpmr", "xpup"], "gain_mirror_n": ["xnmd", "xnpd"]}
+
+
+def test_gain_roles_with_extracted_names_swapped_diffusions_and_dummies():
+    text = SCHEMATIC_GAIN.replace("XINP dp s1p tail vss", "XM0 tail s1p m1_5_6# vss").replace(
+        "XLDP dp dp vdd3 vdd3", "XM8 vdd3 m1_5_6# m1_5_6# vdd3").replace(" dp ", " m1_5_6# ")
+    text = text.replace("XNPD ob mr vss vss", "XM12 vss mr ob vss")
+    text = text.replace(".ends", "XM13 vss vss vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=0.5 m=2\n.ends")
+    roles = characterise.gain_roles(characterise.subckt_devices(text, "indrx130_gain"))
+    assert roles["gain_pair"] == ["xinn", "xm0"]
+    assert roles["gain_loads"] == ["xldn", "xm8"]
+    assert roles["gain_mirror_p"] == ["xpmr", "xpup"]
+    assert roles["gain_mirror_n"] == ["xm12", "xnmd"]
+
+
+def test_gain_missing_device_fails():
+    text = SCHEMATIC_GAIN.replace("XPMR pm dn vdd3 vdd3", "XPMR pm vcp vdd3 vdd3")
+    with pytest.raises(measure.MeasureError):
+        characterise.gain_roles(characterise.subckt_devices(text, "indrx130_gain"))
+
+
 def test_log_values():
     text = "\n".join(["@m.x1.xa.mnfet[gm] = 1.5e-03", "noise_front_cm005", "onoise_total = 5e-04", "x = junk"])
     values = characterise.log_values(text)

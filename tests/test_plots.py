@@ -7,7 +7,7 @@ import pytest
 
 from indrx130 import prbs
 from indrx130.runfolder import (
-    RunError, bench_cells, current_by_common_mode, delay_by_amplitude, delay_by_common_mode, fold_eye,
+    RunError, bench_cells, current_by_common_mode, delay_by_amplitude, delay_by_common_mode, fold_eye, run_text,
     load_config, read_command_log, read_figures, read_model, read_values, replace_generated, row_records,
     rows_markdown, sample_figures)
 from tests import synth
@@ -273,21 +273,24 @@ def fake_run(root):
     run = root / "signoff"
     top = run / "indrx130"
     figures = fake_config_folder(top, "indrx130", "schematic", pending=("core_stress",))
-    for name in ("indrx130_input", "indrx130_detect"):
+    blocks = sorted(path.stem for path in (pytest.root / "signoff").glob("indrx130_*.toml")
+                    if not path.name.endswith(".limits.toml"))
+    for name in blocks:
         fake_config_folder(run / name, name, "layout")
     spec = top / "spec"
     for n, corner in enumerate(CORNERS):
-        sweep = {}
-        for tag in prbs.CMSWEEP:
-            sweep[f"tplh_{tag}_ps"] = 1500 + n
-            sweep[f"tphl_{tag}_ps"] = 1550 + n
-        write_figures(spec / "cmsweep" / corner, sweep)
-        amplitude = {}
-        for macros in prbs.amplitude_groups().values():
+        for part, tags in enumerate(prbs.CMSWEEP_PARTS, start=1):
+            sweep = {"errors": 0, "tpd_max_ns": 1.6}
+            for tag in tags:
+                sweep[f"tplh_{tag}_ps"] = 1500 + n
+                sweep[f"tphl_{tag}_ps"] = 1550 + n
+            write_figures(spec / "cmsweep" / f"{corner}_part_{part}", sweep)
+        for part, macros in enumerate(prbs.amplitude_groups().values(), start=1):
+            amplitude = {"errors": 0}
             for tag in macros:
                 amplitude[f"tplh_{tag}_ps"] = 1400 + n
                 amplitude[f"tphl_{tag}_ps"] = 1450 + n
-        write_figures(spec / "amplitude" / corner, amplitude)
+            write_figures(spec / "amplitude" / f"{corner}_part_{part}", amplitude)
         write_figures(spec / "prbs" / corner, {"errors": 0, "idd_cm005_ma": 1.8, "idd_cm120_ma": 1.4,
                                                "idd_cm235_ma": 1.3, "eye_width_ps": 3200})
         write_figures(spec / "wake" / corner, {"wake_ns": 10, "pd_current_ua": 20 + n})
@@ -395,7 +398,7 @@ def test_model_row_unlike_the_bench_fails(tmp_path):
         plots.model_block(plots.collect(run))
 
 
-@pytest.mark.parametrize("missing", ["cmsweep/fs_hot/post.log", "prbs/tt/prbs.txt", "wake/ss_cold/post.log",
+@pytest.mark.parametrize("missing", ["cmsweep/fs_hot_part_3/post.log", "amplitude/tt_part_2/post.log", "prbs/tt/prbs.txt", "wake/ss_cold/post.log",
                                      "offset/tt_sample_30/post.log", "values.csv", "model/ff_hot/command.log",
                                      "model/tt/model_eye.txt", "model/sf_cold/cells.spice", "noise/tt/post.log"])
 def test_collect_fails_on_a_missing_file(tmp_path, missing):
@@ -469,3 +472,11 @@ def test_script_fails_on_a_missing_run(tmp_path):
     code = load_plots().main([str(tmp_path / "none"), "--run", "check run", "--out", str(tmp_path),
                               "--datasheet", str(tmp_path / "sheet.md")])
     assert code == 1
+
+
+def test_run_text_of_a_bench_in_parts():
+    corners = [{"name": corner} for corner in CORNERS]
+    parted = [{"where": f"{corner} part={part}"} for corner in CORNERS for part in (1, 2, 3, 4)]
+    assert run_text({"figure": "cmsweep.errors"}, parted, corners) == "cmsweep, 5 corners, 4 parts each"
+    one_corner = [{"where": f"tt part={part}"} for part in (1, 2)]
+    assert run_text({"figure": "cmsweep.errors"}, one_corner, corners) == "cmsweep, tt part=1, tt part=2"

@@ -19,8 +19,7 @@ Xinput inp inn s1p s1n icn icp vbni vbpi vdd3 vss indrx130_input
 Xdetect inp inn icn icp vbnd vbpd vdd3 vss indrx130_detect
 Xgain s1p s1n s2 vbng vdd3 vss indrx130_gain
 
-* the shifter as the gain stage's load, awake, with the top cell's wire on s2
-Cw_s2 s2 vss 4f
+* the shifter as the gain stage's load, awake, as in the top cell
 Xshift s2 vss vss out vdd3 vdd18 vss indrx130_shift
 Cout out vss 6f
 .ends model_front

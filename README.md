@@ -2,17 +2,17 @@
 
 indrx130 is an LVDS receiver hard macro on the SKY130 kit. It takes ±100 mV of differential data at 300 Mb/s at any input common mode from 0.05 to 2.35 V, from a 50 ohm source into a 100 ohm termination, and drives full-swing 1.8 V data into the deserializer's sampling flop, with a propagation delay that stays nearly constant across that range. Its input stage is complementary (NMOS and PMOS pairs with mirror loads), and replica pairs sense the common mode and steer a compensating current into whichever pair is starved, so that gain, and with it delay, holds from one end of the range to the other. The analog path runs on vdd3 (3.0 to 3.6 V) with g5v0d10v5 devices; only the output stage is on vdd18 (1.62 to 1.98 V). A power-down pin stops every bias current.
 
-Status: every block is a transistor circuit; the input stage and the detector, which set the offset, the gain and the common-mode tracking, are drawn in Magic and extracted, and every row of the whole macro runs with those two blocks as their extracted netlists (capacitance only), the bias, gain and shift blocks as schematics. The design is not signed off: only SIGNOFF PASS is signed off. The two block configurations end in SIGNOFF PASS; the whole macro's ends in SIGNOFF OPEN, with its unmet rows in `signoff/pending`. The datasheet is `doc/datasheet.md`.
+Status: every block is a transistor circuit; four of the five blocks (the input stage, the detector, the gain stage and the level shifter) are drawn in Magic, extracted and signed off alone. Every row of the whole macro runs with the input stage, the detector and the shifter as their extracted netlists (capacitance only) and the gain stage and the bias cell as schematics: with the drawn gain stage as well the delay row reads 2.268 ns at fs_hot, over its 2.2 ns (`signoff/pending`). The whole macro is not yet drawn as one layout. The design is not signed off: only SIGNOFF PASS is signed off, by `signoff`, the project's sign-off command, which the project needs and does not contain. Of the block configurations, the input stage's, the detector's and the gain stage's end in SIGNOFF PASS, the shifter's and the bias cell's in SIGNOFF OPEN; the whole macro's ends in SIGNOFF OPEN, with its unmet rows in `signoff/pending`. The datasheet is `doc/datasheet.md`.
 
 ## Block diagram
 
 ```
                       vdd3 (3.3 V), g5v0d10v5 devices                              vdd18 (1.8 V)
   inp ──┬──► indrx130_input ──s1p,s1n──► indrx130_gain ──s2──► indrx130_shift ─────────────────► out
-  inn ──┤    N pair + P pair              symmetrical OTA       restoring inverter on vdd3,      flop D pin
-        │    diode loads, cascoded mirrors (N pair, cascoded     follower and two thick inverters  + 20 um wire
-        │       ▲ icn  ▲ icp              mirror loads)         on vdd18, core output stage;
-        │       │      │                                        out held low while hold is up
+  inn ──┤    N pair + P pair              symmetrical OTA       restoring inverter and a cross-  flop D pin
+        │    diode loads, cascoded mirrors (N pair, cascoded     coupled NAND pair on vdd3, thick + 20 um wire
+        │       ▲ icn  ▲ icp              mirror loads)         down-shift on vdd18, core NAND
+        │       │      │                                        with run and core output stage
         └──► indrx130_detect: N and P replica pairs, compensating mirrors
   iref ─┬──► indrx130_bias: cascoded N master (always on), one switched branch per bias line,
   pd ───┘    pd shifted up to vdd3 (pd3), vdd3-present flag on vdd18 ──► vbni vbpi vbnd vbpd vbng, pd3,
@@ -72,7 +72,7 @@ Every unmet figure is listed in `signoff/pending`, each with three recorded atte
     make layout  # draws the input stage and the detector with Magic, and extracts them, under build/layout
     make test    # pytest, then signoff run on each configuration in signoff/, then signoff/pending
 
-`make pngs` draws the layout pictures in `doc/` from the GDS (KLayout's Python). `make plots RUN=build/signoff RUN_NAME="<run>"` draws the datasheet's plots and rewrites its generated tables from a finished sign-off folder; it needs matplotlib (`python3 -m pip install matplotlib`), which CI does not install. `make review` runs the design review's R1, R3, R5, R7 and B7 decks, and `make crossings` runs cmsweep and stress at six supply and temperature combinations that the corners leave out, both outside CI (see `doc/design_review.rst`). `.ci/run` installs what the tests use and calls `make test`.
+`make pngs` draws the layout pictures in `doc/` from the GDS (KLayout's Python). `make plots RUN=build/signoff RUN_NAME="<run>"` draws the datasheet's plots and rewrites its generated tables from a finished sign-off folder; it needs matplotlib (`python3 -m pip install matplotlib`), which CI installs for the plots test. `make review` runs the design review's R1, R3, R5, R7 and B7 decks, `make crossings` runs cmsweep and stress at six supply and temperature combinations that the corners leave out, and `make memory` measures every bench's peak resident memory and CPU time at tt (each must stay under 1 GB), all three outside CI (see `doc/design_review.rst`). `.ci/run` installs what the tests use and calls `make test`.
 
 ## Tools
 

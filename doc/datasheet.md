@@ -9,17 +9,17 @@ The macro is not signed off. Only SIGNOFF PASS signs a design off, and the whole
 ```
                       vdd3 (3.3 V), g5v0d10v5 devices                              vdd18 (1.8 V)
   inp ──┬──► indrx130_input ──s1p,s1n──► indrx130_gain ──s2──► indrx130_shift ─────────────────► out
-  inn ──┤    N pair + P pair              symmetrical OTA       restoring inverter on vdd3,      flop D pin
-        │    diode loads, cascoded mirrors (N pair, cascoded     follower and two thick inverters  + 20 um wire
-        │       ▲ icn  ▲ icp              mirror loads)         on vdd18, core output stage;
-        │       │      │                                        out held low while hold is up
+  inn ──┤    N pair + P pair              symmetrical OTA       restoring inverter and a cross-  flop D pin
+        │    diode loads, cascoded mirrors (N pair, cascoded     coupled NAND pair on vdd3, thick + 20 um wire
+        │       ▲ icn  ▲ icp              mirror loads)         down-shift on vdd18, core NAND
+        │       │      │                                        with run and core output stage
         └──► indrx130_detect: N and P replica pairs, compensating mirrors
   iref ─┬──► indrx130_bias: cascoded N master (always on), one switched branch per bias line,
   pd ───┘    pd shifted up to vdd3 (pd3), vdd3-present flag on vdd18 ──► vbni vbpi vbnd vbpd vbng, pd3,
              hold = pd or vdd3 absent
 ```
 
-The input stage and the detector are drawn in Magic, and every simulation of the whole macro uses their extracted netlists (capacitance only, each group of parallel fingers merged into one instance). The bias, gain and shift blocks are simulated as schematics with estimated wire loads.
+The input stage, the detector, the gain stage and the level shifter are drawn in Magic. Every simulation of the whole macro uses the extracted netlists of the input stage, the detector and the shifter (capacitance only, each group of parallel fingers merged into one instance) and the schematics of the gain stage and the bias cell: with the drawn gain stage as well, the delay is 2.268 ns at fs_hot, over the 2.2 ns limit, so that netlist stays pending. The wires between the blocks are in no netlist yet: they come with the layout of the whole macro.
 
 ## Pins
 
@@ -144,7 +144,7 @@ The layout checks and planted faults of the drawn blocks come from their own con
 
 ## Plots
 
-The plots are drawn by `make plots` from the same run as the tables. The bottom line of each names its configuration, bench, corners and run, and says which blocks ran as extracted netlists. Every curve is from transistors (input stage and detector extracted, the other blocks schematic) unless its panel is titled as the model's.
+The plots are drawn by `make plots` from the same run as the tables. The bottom line of each names its configuration, bench, corners and run, and says which blocks ran as extracted netlists. Every curve is from transistors (input stage, detector and level shifter extracted, the gain stage and the bias cell schematic) unless its panel is titled as the model's.
 
 ![Delay against common mode](delay_cm.png)
 

@@ -65,7 +65,29 @@ Each failure met while building indrx130, with its cause and its fix. Figures ar
   1. A second pull-down NMOS gated by shifted, 1 um, into the foot: core_vmax 2.0075 V, and out_low_unpowered broke (0.39 ns). Not kept.
   2. A charge-cancelling NMOS on buffered, gate on restored (which moves opposite to inphase), drain and source both on buffered. In scratch runs of the stress bench whose decks were not kept, widths 0.42, 0.5, 1 and 2 um gave 1.9802, 1.9803, 1.9806 and 1.9815 V, and a gate delayed by an inverter 1.9933 V. At 0.5 um, half of Xbuffern, the whole run read core_vmax 1.98899 V and stress_mix 1.99013 V: the data-edge events were gone and those at the hold changes were left. It slowed the data path: prbs at ss_cold 1.5604 against 1.5337 ns, pulse-width distortion 132.9 against 111.2 ps; at tt 1.5629 against 1.5535 ns (`signoff sim signoff/indrx130.toml prbs --corner ss_cold`, and tt, drawn blocks extracted). Since it did not close the row and the repair may not slow the data path, it was not kept.
   3. The same with a PMOS of 0.5 or 1 um on buffered gated by releaseb, to cancel Xholdp's gate edge at the hold changes: 1.98901 and 1.98904 V, stress_mix 1.99006 and 1.9900 V: no change, so the event 0.7 ns after hold falls is not Xholdp's gate kick. Not kept.
-- Status: the row and core_stress_mix stay in `signoff/pending` with the figure of the circuit as it stands until the whole specification is built. The cause of the events at the hold changes is not found yet.
+- Status: the row and core_stress_mix stay in `signoff/pending` with the figure of the circuit as it stands until the whole specification is built. The cause of the events at the hold changes is not found yet. That shifter was replaced by the one of the next note, whose attempts count from one.
+
+### The shifter rebuilt around one vdd18 gate (D1, D2): core_stress still over (pending)
+- Seen: the design review of the drawn core traced the last core_stress events to buffered's pull-down, gated by inphase (a 3.6 V swing), letting go before the pull-up conducted (D1), and to Xholdp's slow gate, a contention window at hold entry and a floating foot (D2). The shifter was rebuilt so that buffered is driven by one static CMOS NAND2 on vdd18 of a down-shifted data signal and run (the inverse of hold), with no keeper, switched foot or sequencer. The attempts at that topology count from one; each is the shift bench at ff_hot (`signoff sim signoff/indrx130_shift.toml shift --corner ff_hot --out build/sd/NAME`, schematic), and the delays are the prbs bench (`signoff sim signoff/indrx130.toml prbs --corner C`, input stage and detector extracted) against the shifter before, 1.5123 ns at ss_cold and 1.4793 ns at sf_cold, with a budget of 100 ps.
+- Cause, as far as found: at ff_hot vdd18 is 1.98 V, the limit itself, so a node that sits on a rail and is pushed past it by the gate charge of its gate's input must be back inside within 100 ps. It comes back only when that input crosses from its rail to the gate's threshold in well under 100 ps. In a scratch deck of the NAND alone at ff_hot (ideal input ramps), a NAND of 1.8 V core devices kept buffered past a rail for 36 to 100 ps with input edges of 20 to 200 ps, a NAND of thick devices for 51 ps at 20 ps edges and 105 ps at 100 ps edges: a thick PMOS on 1.98 V turns on only about 1 V below vdd18. So every thick gate on vdd18, every slow input and every ratioed fight that moves an input before its real edge (a follower against the pull-down) leaves a held excursion somewhere.
+  1. NAND of thick devices fed by the down-shift directly, data device at the stack's foot: 2.0834 V. buffered dipped to -0.145 V at hold entry (run's fall) and -0.156 V at data edges (shifted's fall, driven by the 3.3 V gates).
+  2. A thick vdd18 inverter for the data phase (dphase) between the down-shift and the NAND, NAND 2 um, a weak run inverter: 2.0736 V. run drooped to 1.4 V from the NAND's gate charge, and buffered overshot to 2.14 V.
+  3. Data device at the top of the stack, dphase inverter 3/1.5 um: 2.0766 V; dphase's fast fall kicked buffered to -0.23 V for 130 ps.
+  4. dphase inverter 1/0.5 um, NAND 3 um: 2.0684 V; buffered sat at -0.06 to -0.11 V for 200 ps while dphase fell slowly.
+  5. NAND pull-ups 8 um, pull-downs 2 um: 2.0721 V; buffered rose only once dphase was under 0.97 V.
+  6. As 5 with the dphase inverter 3/1.5 um: 2.0820 V.
+  7. NAND, dphase and run inverters of core devices, shifted as a core gate: 2.1995 V. The NAND's middle node floated at -0.22 V in hold, and dphase was held 8 mV over vdd18 while shifted crept up in the follower's fight with the pull-down.
+  8. A late follower (its gate one vdd3 inverter after inphase), run's device at the top of the stack and a tie from the middle node to vss gated by hold: 2.0525 V; inphase's 3.6 V fall kicked shifted to -0.18 V for 170 ps.
+  9. As 8 with a thick dphase inverter (3/1.5 um) between shifted and the core NAND: 1.9951 V.
+  10. As 9 resized (dphase inverter 3/3 um, run inverter 4/2 um, NAND run pull-up 4 um), found in a sweep of about twenty sizings in scratch copies: 1.9843 V, the best figure. Not kept: prbs at ss_cold read 1.7750 ns (+263 ps) and at sf_cold 1.6618 ns (+183 ps); the thick dphase inverter on 1.62 V alone took 214 ps.
+  11. A NAND of thick devices on shifted, with shifted in phase with s2: in the shift bench at ss_cold, s2 to out took 688 and 682 ps against 499 and 451 ps before. Not kept.
+  12. A cross-coupled NAND pair on vdd3 (up = NAND(restored, down), down = NAND(inphase, up)) whose outputs are both high for one gate delay at each edge, the down-shift follower on up and its pull-down on down, so that at each edge of shifted the device that turns on conducts before the other lets go; NAND and run inverter of core devices on shifted, run and hold: 1.9916 V, s2 to out at ss_cold 559 and 614 ps. What is left is shifted creeping during the overlap, which holds buffered a few mV over vdd18.
+  13. As 12 with the NAND's data pull-up 2 um, the inphase inverter 3/1.5 um and the down pull-up 4 um: 1.9918 V; prbs at ss_cold 1.6049 ns (+92.6 ps) and at sf_cold 1.5466 ns (+67.3 ps). In the whole macro (`signoff sim signoff/indrx130.toml stress --corner ff_hot`, input stage and detector extracted) stress read 2.0410 V and stress_mix 2.0386 V: while vdd3 ramps with hold up, down rose slowly and pushed shifted, now a core gate, to 2.056 V, held only by Xshiftp. Xshiftp at 3 um gave 2.0255 and 2.0230 V but prbs at ss_cold 1.6147 ns (+102.4 ps), so it was not kept.
+  14. As 13 with Xshiftoff, a thick NMOS gated by hold that pulls shifted to vss in hold: shift bench unchanged (1.9918 V), whole macro 2.0135 V in stress and in stress_mix, prbs at ss_cold 1.6066 ns. With vdd3 off, Xshiftoff and Xshiftp (gate on down, low) would fight.
+  15. As 14 without Xshiftp: the follower alone makes shifted's high level. Shift bench 1.9921 V at ff_hot, whole macro 2.0135 V in stress and stress_mix, prbs at ss_cold 1.5996 ns (+87.3 ps). Kept: this is the shifter now.
+  16. As 15, with the bias cell's hold inverter 3/3 um in place of 0.84/0.42 um, so that hold, which the shifter's Xshiftoff and Xnandtie now load with shifted's and nandmid's edges, is held more firmly: whole macro stress 2.0180 V at ff_hot (against 2.0127 V for 15 with all four blocks extracted), now at pd's fall. Not kept.
+  17. As 15, with a local core inverter (held, from run) on the gates of Xshiftoff and Xnandtie in place of hold, so that hold drives only the run inverter: whole macro 2.0208 V in stress and stress_mix at ff_hot (shifter on the schematic), at pd's fall. Not kept.
+- Status: shift_stress, core_stress and core_stress_mix stay in `signoff/pending` with the figures of attempt 15 (their figures in the last whole CI run are in the pending rows). In the whole macro the worst events are now on hold itself, which drives core gates in the shifter (the run inverter, the NAND's tie and Xshiftoff): with the shifter on the schematic, as pd falls at 300.2 ns the bias cell's thick hold inverter lets hold pass vdd18 by 33 mV for 100 ps (2.0135 V); with all four blocks extracted, shifted's edges through Xshiftoff push the weakly held hold under vss at data edges (2.0127 V). Attempts 16 and 17 moved these events but did not remove them. The bias cell and its hold output are rebuilt next. In the shift bench alone what is left is buffered and shifted a few mV past a rail for just over 100 ps at some data edges, from the overlap of up and down.
 
 ### out rose during a vdd18-first power-up at ff and -40 C
 - Seen: the stress bench at ff, -40 C, vdd3 3.0 V and vdd18 1.62 V, a combination the five corners leave out (`signoff sim signoff/indrx130.toml stress --corner ff_hot --at vdd=3.0 --at vdd18=1.62 --at temp=-40`, drawn blocks extracted, design review C1), read out_high_vdd3_low_ns 3.64 ns against 0. In the macro whose vdd18 ramps from 5 to 25 ns while vdd3 stays at 0, hold fell at about 19.5 ns with vdd18 near 1.2 V and rose again only at 26.2 ns; buffered fell to 0.17 V and out followed vdd18 from about 22.5 to 26.5 ns.
@@ -119,6 +141,19 @@ Each failure met while building indrx130, with its cause and its fix. Figures ar
 - Cause: the mirror output and the pull-up ran at the s2 level, the diode and the mirror feed at their own gate voltages, and only a width trim evened them at one point.
 - Fix: all four mirror paths are cascoded from two 10 uA gate lines, so outputs and diodes run at equal Vds, and the trim is gone. The systematic offset is now 0.28 to 4.6 mV over the five corners. This costs delay: tt 1.41 against 1.16 ns on the schematic, and fs_hot 1.87 against 1.63 ns with the drawn blocks extracted (`signoff sim signoff/indrx130.toml prbs --corner fs_hot`). Cascoding only the NMOS mirror gave 1.74 ns and 163 ps of pulse-width distortion at fs_hot, and other cascode widths and gate-line voltages gave 1.39 to 1.70 ns at tt with no better matching, so the version kept is the one with the best matching.
 
+### Level shifter layout: twice as slow as its schematic, then 165 ps slower
+- Seen: the first drawing of the rebuilt shifter passed drc, lvs and pex, but in the shift bench at tt (`signoff sim signoff/indrx130_shift.toml shift --corner tt`, s2 to out) the extracted block took 1005 and 978 ps against 509 and 479 ps on the schematic, and the whole macro's delay at tt rose to 2.37 ns.
+- Cause: every net ran as a full-height metal-3 trunk in one channel, with metal-2 tracks at the least pitch, so each vdd3 stage's input and output ran side by side: restored to s2 3.76 fF, restored to inphase 6.14 fF, up to down 7.17 fF, against gate loads of 5 to 10 fF. With every wiring capacitance removed from the extracted netlist the block took 521 and 490 ps, so the devices themselves were not the cause.
+- Fix: redrawn as single kit fingers in lines, each P finger over its N partner, short metal-2 stubs to metal-3 tracks placed so that no stage's input runs beside its output, and the four 20 um bleeds in a ring of their own. Signal-to-signal capacitance fell from 38.8 to 8.2 fF in all and the cell from 1812 to 1097 um2; the extracted block takes 674 and 637 ps at tt. About 74 ps of the remaining 165 ps is the kit cells' own capacitance (a hierarchical extraction with every top-level capacitance removed gave 583 and 550 ps), the rest is wiring spread over every node (10 to 45 ps each in a per-node removal at tt). Doubling the restoring inverter gained 71 ps in the shift bench at fs_hot, where s2 comes through 1 kohm, but nothing in the whole macro (prbs at fs_hot 2.2687 against 2.268 ns), where s2's slope from the gain stage sets the edge, so it was not kept.
+- Met on the way: lvs found a ring joined to vss only through the substrate (the links sat off the rings) and a net split where a route's range was fixed by numbers instead of by its contacts; the sign-off's drc found thick-oxide marker spacing (hvi.2a, 0.66 um) between the bleed rows that Magic's own rules passed (row pitch now 1.6 um); and a metal-2 short between two stubs 0.19 um apart that no drc rule flagged was found by lvs.
+- Also: the extraction made a port of every label inside the cell, so the benches could not probe inner nets by name without making them ports. `layout/extract.tcl` now makes ports only of the schematic's port names.
+
+### Gain stage layout: 125 to 160 ps slower than its schematic, and the macro's delay over 2.2 ns
+- Seen: the drawn gain stage meets gain_delay alone (0.880 ns at ff_hot against 0.9), but its gain bench at tt reads tplh 744 and tphl 811 ps extracted against 619 and 652 ps on the schematic, and with it and the drawn shifter both extracted the whole macro's prbs read 2.268 ns at fs_hot against the delay row's 2.2 ns (2.1107 ns with the gain stage on the schematic).
+- Cause: the capacitance of its fast nodes, about 6 to 17 fF each (dp and dn 16.5 and 17.2 fF, mr 14.3 fF, s2 5.8 fF); with every wiring capacitance removed the bench reads 584 and 619 ps. Removing one node's capacitance at a time saves 8 to 55 ps each (s2, mr, dn, dp and ob the most). Most of it lies inside the device rows, with a gate pad at both ends of every finger, which the block script cannot move.
+- Attempts, each in a scratch copy of `layout/indrx130_gain.tcl`, drc clean, judged on the same bench decks: (1) rows reordered so that each fast net lands only on neighbouring rows, short trunks in four columns beside the rows, 0.14 um fast tracks and gate tracks on the gate pads: 744 and 817 ps at tt, gain_delay 0.888 ns at ff_hot; (2) as 1 with s2, ob and mr nearest the rows: 741 and 817 ps, 0.888 ns; (3) as 2 with the cascodes back in rows of their own: 740 and 814 ps, 0.882 ns. None was kept. The next step is a row with one gate pad a finger in the shared drawing helpers, for every block.
+- Status: the gain stage stays drawn and signed off alone, and the whole macro runs it as its schematic (pending row indrx130_gain_in_macro).
+
 ## Benches
 
 ### Extracted blocks made every bench seven times slower
@@ -154,6 +189,11 @@ Each failure met while building indrx130, with its cause and its fix. Figures ar
 - Cause: the measurement held every edge on a plateau against one final delay, the median of the plateau's last five edges of both directions. At ss_cold and sf_cold the rising and falling delays differ by 111 and 144 ps (prbs pwd), more than the 100 ps tolerance, so every edge of one direction read as unsettled.
 - Fix: each edge is held against the final delay of its own direction, the delay of the plateau's last edge of that direction. The pytest cases `test_cmstep_pulse_width_distortion_is_not_settling` and `test_cmstep_settling_under_pulse_width_distortion` (rise 150 ps faster than fall, and the reverse) fail on the old measurement and pass on the new. Re-measured on that run's waveforms, and again in the next whole CI run, settle_ns is 0 at all five corners: every edge after a ramp, the first of them 1.7 and 5 ns after the two ramps end, is within 100 ps of its final delay.
 
+
+### Model bench: 2.5 GB in one ngspice start, killed when CI shared the machine
+- Seen: the design review of the drawn core (D6) found the model bench at 2.75 GB a run; measured here at tt, the model bench peaked at 2.52 GB, cmsweep at 1.53 GB and amplitude at 0.87 GB (`/usr/bin/time` around `signoff sim ... --corner tt -j 1`). With eight benches at once in CI the kernel killed one.
+- Cause: two parts. The model deck kept every node of its many fixtures, and ngspice holds about 0.77 MB for each kit device instance at parse time, so a deck with every fixture and chain in one start needs GBs before the first time step.
+- Fix: every bench saves only the vectors that its measurement reads, and the model bench runs as nine ngspice starts (front, amplitude and chain groups), cmsweep as four and amplitude as three (`at = {part = [...]}` in the configuration). At tt the model bench now peaks at 381 MB, cmsweep at 376 MB and amplitude at 290 MB, with the same figures (model_delay 1.33 %, cmsweep tpd 1.467 ns, amplitude delay 1.527 ns). `make memory` measures every bench.
 
 ### Model bench: .noise never reached an operating point
 - Seen: the first model bench ran its sixteen `.noise` analyses in the deck that also holds the whole macros and their load flops. Each analysis solved its own operating point, none converged after hundreds of gmin steps ("Too many iterations without convergence"), and the run had spent 15 CPU minutes and 2.6 GB before it was stopped at tt. The same deck's `op`, for the transconductances, converged.

@@ -8,7 +8,7 @@ indrx130 starts from the receiver of "Design of LVDS Transceiver for Network Com
 | The P pair and the P replicas sit in wells tied to vdd3, not to their sources | body effect adds about 0.3 V to the P threshold at 0.05 V common mode, which buys the headroom of the P pair's NMOS loads with the low leg at 0.0 V |
 | The compensating current is made without a reference voltage: a constant current less the mirrored replica current, with only the positive remainder mirrored into the starved pair's tail | the published circuit's replica pairs drive a mirror directly; here the subtraction makes exactly one compensating current flow at each end of the range and none in the middle |
 | The second stage is a symmetrical OTA (NMOS pair, PMOS diode loads mirrored to one output, one side through an NMOS mirror) with a single-device tail | the published "differential amplifier after the receiver" gives a single-ended output whose midpoint moves with corner; the symmetrical OTA swings rail to rail about vdd3/2, which keeps the pulse-width distortion low. The tail is a single device because the pair's gates sit only 1.5 to 1.8 V above ground at ss_cold |
-| A level shifter to the 1.8 V core (vdd18): a restoring inverter on vdd3, then g5v0d10v5 inverters on vdd18 whose gates take the 0 to vdd3 swing, then core inverters | the deserializer's flop is a 1.8 V core cell. A pass NMOS with its gate on vdd18 cannot pass a valid high at 1.62 V and -40 C, and no core gate may see a 3.3 V edge |
+| A level shifter to the 1.8 V core (vdd18): a restoring inverter on vdd3, then a g5v0d10v5 down-shift stage on vdd18 whose gates take the 0 to vdd3 swing, then a core NAND with run and a core inverter | the deserializer's flop is a 1.8 V core cell. A pass NMOS with its gate on vdd18 cannot pass a valid high at 1.62 V and -40 C, and no core gate may see a 3.3 V edge |
 | Bias from a 20 uA reference current with cascoded mirrors, one branch a bias line | the published design's bias is not described in detail; separate branches charge the lines in parallel, so the macro wakes within 100 ns |
 | Power-down pin pd (1.8 V logic) | an integrated macro must stop its current; out is held low, every bias branch stops, and iref flows on through the always-on master mirror to vss, so that its pin stays at its working voltage (2.29 V at tt, wake bench) and the master needs no wake |
 | 300 Mb/s instead of 200 Mb/s | the specification's data rate |
@@ -30,4 +30,6 @@ The shift block's ports are `s2 hold pd3 out vdd3 vdd18 vss` in place of the pla
 | indrx130_detect | the P sense diode and its mirror in 3 um fingers | the P replica's drain margin was 0.090 V at fs_hot, under the 0.1 V asked |
 | indrx130_gain | all four mirror paths cascoded from two 10 uA gate lines, and the 0.9 width trim removed | the trim matched the mirror at one s2 level and corner only |
 | indrx130_bias, indrx130_shift | the hold port above; buffered with separate pull-up and pull-down drives and a make-before-break hold sequencer | out rose and stayed high with vdd3 gone (core_stress) |
+| indrx130_shift | rebuilt: a cross-coupled NAND pair on vdd3 gates the down-shift's follower and pull-down so that each edge of shifted is make-before-break, and buffered is one static NAND of core devices of shifted and run (the inverse of hold), with no keeper, switched foot or sequencer; Xshiftoff holds shifted at vss in hold | the pull-down of buffered, gated by a 3.6 V edge, let go before the pull-up conducted, and the hold sequencer's slow gates, contention and floating foot passed the core-stress limit (design review of the drawn core, D1 and D2) |
+| indrx130_input, indrx130_detect, indrx130_gain | every matched row, tails and cascodes included, drawn with dummy gates abutted on the same diffusion and edge fingers shared between a pair's halves; the four block scripts on one file of drawing helpers | the dummies were separate cells on their own diffusion, and both edge fingers of every row belonged to one half of its pair (D4) |
 
