@@ -166,12 +166,12 @@ set pc [enclose pfet_01v8 [line pfet_01v8 $yp -1 [expr {$x + 0.44 + 0.6}] {
     {1.5 1.5 {vdd18 out} {buffered} {s b}}
     {1.5 4 {vdd18 run} {hold} {s b}}}]]
 
-# bleeds: the four long NMOS gated by vdd18, in their own ring under the vdd3 N ring and out to
+# bleeds: the two long NMOS gated by vdd18, in their own ring under the vdd3 N ring and out to
 # its left; each drain at the right end of its row under its net's N drain, reached on metal 2
-# from a second bar at that strip's far end; the rows that end furthest left on top (restored,
-# the most loaded, first), 1.6 um apart (their thick-oxide marks 0.7 um apart)
+# from a second bar at that strip's far end; the row that ends furthest left on top, 1.6 um
+# apart (their thick-oxide marks 0.7 um apart)
 set y [set top [expr {[lindex $n3 1] - 0.6 - 0.55 - 0.485}]]
-foreach b [lsort -real -index 1 [lmap net {restored inphase up down} {lsearch -inline -index 0 $feet $net}]] {
+foreach b [lsort -real -index 1 [lmap net {up down} {lsearch -inline -index 0 $feet $net}]] {
     lassign $b net xb yf xs
     row nfet_g5v0d10v5 0.42 20 [expr {$xb - 20.29}] $y [list vss $net] {vdd18} 0
     band metal1 $xs $yf $xb $yf 0.23

@@ -32,10 +32,10 @@ Xdownp2 down up vdd3 vdd3 sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as
 Xdownn1 down inphase downmid vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series pair
 Xdownn2 downmid up vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series pair
 
-* With vdd3 off these gates would float, so long devices gated by vdd18 hold them low: then the
-* follower and the pull-down are off, Xshiftoff holds shifted at vss, and hold keeps out low.
-Xbleedrestored restored vdd18 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ about 1 uA, a few % of the pull-up
-Xbleedinphase inphase vdd18 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ about 1 uA, a few % of the pull-up
+* With vdd3 off up and down, the gates of the vdd18 follower and pull-down, would float, so long
+* devices gated by vdd18 hold them low: then Xshiftoff holds shifted at vss, and hold keeps out
+* low. restored and inphase gate only vdd3 devices. In power-down down is high, so one bleed
+* draws its current then.
 Xbleedup up vdd18 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ about 1 uA, a few % of the pull-up
 Xbleeddown down vdd18 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ about 1 uA, a few % of the pull-up
 
