@@ -141,6 +141,11 @@ Each failure met while building indrx130, with its cause and its fix. Figures ar
 - Cause: the mirror output and the pull-up ran at the s2 level, the diode and the mirror feed at their own gate voltages, and only a width trim evened them at one point.
 - Fix: all four mirror paths are cascoded from two 10 uA gate lines, so outputs and diodes run at equal Vds, and the trim is gone. The systematic offset is now 0.28 to 4.6 mV over the five corners. This costs delay: tt 1.41 against 1.16 ns on the schematic, and fs_hot 1.87 against 1.63 ns with the drawn blocks extracted (`signoff sim signoff/indrx130.toml prbs --corner fs_hot`). Cascoding only the NMOS mirror gave 1.74 ns and 163 ps of pulse-width distortion at fs_hot, and other cascode widths and gate-line voltages gave 1.39 to 1.70 ns at tt with no better matching, so the version kept is the one with the best matching.
 
+### pd_current over 25 uA at ff_hot after the shifter was rebuilt
+- Seen: the whole CI run of the rebuilt shifter read pd_current 25.292 uA at ff_hot against 25 uA (23.86 uA before).
+- Cause: the rebuilt shifter had a 1 uA bleed (a 0.42 by 20 um NMOS gated by vdd18) on each of restored, inphase, up and down; in power-down s2 is held low, so restored and down are high and two bleeds drew their current, against one before, and the core run inverter's 4 um PMOS adds its leakage at 100 C.
+- Fix: bleeds only on up and down, the gates of the vdd18 follower and pull-down, which would float with vdd3 off; restored and inphase gate only vdd3 devices. pd_current 24.118 uA at ff_hot (`signoff sim signoff/indrx130.toml wake --corner ff_hot`, input stage, detector and shifter extracted).
+
 ### Level shifter layout: twice as slow as its schematic, then 165 ps slower
 - Seen: the first drawing of the rebuilt shifter passed drc, lvs and pex, but in the shift bench at tt (`signoff sim signoff/indrx130_shift.toml shift --corner tt`, s2 to out) the extracted block took 1005 and 978 ps against 509 and 479 ps on the schematic, and the whole macro's delay at tt rose to 2.37 ns.
 - Cause: every net ran as a full-height metal-3 trunk in one channel, with metal-2 tracks at the least pitch, so each vdd3 stage's input and output ran side by side: restored to s2 3.76 fF, restored to inphase 6.14 fF, up to down 7.17 fF, against gate loads of 5 to 10 fF. With every wiring capacitance removed from the extracted netlist the block took 521 and 490 ps, so the devices themselves were not the cause.
