@@ -16,7 +16,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 
 layout: $(LAYOUTS:%=build/layout/%.gds) $(LAYOUTS:%=build/layout/%.spice)
 
-build/layout/%.gds: layout/%.tcl layout/draw.tcl
+build/layout/%.gds: layout/%.tcl layout/draw.tcl layout/channel.tcl
 	rm -rf build/layout/$*.work
 	mkdir -p build/layout/$*.work
 	cd build/layout/$*.work && $(MAGIC) ../../../layout/$*.tcl </dev/null >magic.log 2>&1 || { tail -20 magic.log; exit 1; }

@@ -306,7 +306,16 @@ drawn and extracted in its own configuration.
        gate delay at each edge, so that every edge of shifted is make-before-break and the
        3.3 V gate edges push shifted only the way it is going. Seventeen recorded attempts at
        this topology, each with its figure and run, are in ``doc/failures.md``.
-     - TBD_D1
+     - shift_stress on the extracted shifter (CI run): 1.812, 1.637, 1.9899, 1.635 and 1.634 V
+       at tt, ss_cold, ff_hot, fs_hot and sf_cold; ff_hot is 10 mV over and pending. core_stress
+       2.0191 V and core_stress_mix 2.0186 V at ff_hot (CI run), pending: the worst pairs are now
+       on hold (run to hold at data edges); leaving hold aside, buffered still reaches 1.9899 V
+       (against vss) and shifted 2.0126 V (stress_mix), both over the limit. prbs
+       before and after (``signoff sim signoff/indrx130.toml prbs --corner C``): the shifter
+       before, input stage and detector extracted, 1.5123 ns at ss_cold and 1.4793 ns at
+       sf_cold; the rebuilt shifter on the same netlists 1.5996 ns (+87.3 ps) and 1.5462 ns
+       (+66.9 ps); in the CI run, with the drawn shifter extracted, 1.7252 and 1.6609 ns, the
+       extraction adding about 120 ps (``doc/failures.md``, level shifter layout).
    * - D2
      - The hold-change events: Xholdp's slow gate, a contention window at hold entry, a
        floating foot and a supply node under vss.
@@ -315,13 +324,22 @@ drawn and extracted in its own configuration.
        hold drives a core run inverter, and run the NAND; the NAND's middle node is tied to vss
        in hold (Xnandtie) and Xshiftoff holds shifted at vss in hold, so no node floats in
        either domain with the other supply off.
-     - TBD_D2
+     - The shift bench raises hold and pd3 four times while data flows (both together and
+       hold alone, each with s2 high and low): out stays low through each, and in the whole macro
+       out_low_unpowered reads 0 ns at all five corners and in stress_mix (CI run). No node of the
+       shifter floats with either supply off: with vdd3 off up and down are held by bleeds and
+       shifted by Xshiftoff; restored and inphase then gate only unpowered devices. The hold
+       line itself, driven by the bias cell through a 0.42 um NMOS, now carries the worst
+       core_stress events (D1); it is rebuilt with the bias cell.
    * - D3
      - The wake booster is a closed loop without compensation, and vcas wakes in 26 to 34 ns.
      - major
      - Not in this revision: the bias cell is rebuilt open-loop next. Its locked row bias_wake
        now runs on the schematic (``signoff/indrx130_bias.toml``, ``benches/bias.sp``).
-     - TBD_D3
+     - bias_wake on the schematic (CI run): 12.84, 10.33, 16.59, 16.64 and 9.49 ns at tt,
+       ss_cold, ff_hot, fs_hot and sf_cold against 10 ns; pending until the rebuild.
+       booster_settle 18.02 to 25.49 ns and booster_overshoot 14.27 to 31.47 % (CI run),
+       pending as before.
    * - D4
      - The drawn pairs' dummies were separate cells on their own diffusion, and both edge
        fingers of every row belonged to one half of its pair.
@@ -331,19 +349,29 @@ drawn and extracted in its own configuration.
        shorted dummies, edge fingers shared between the halves (ABBA BAAB) and equal drain
        strips; the gain stage and the shifter drawn the same way; the four block scripts on one
        file of drawing helpers (``layout/draw.tcl``).
-     - TBD_D4
+     - drc, lvs and pex pass for all four drawn blocks (CI run). input_gain 2.78 to 3.58
+       (limit 2) and detect_settle 4.24 to 5.66 ns (limit 7 ns; 6.65 ns before the redraw) at the
+       five corners. The planted fault that draws a pair's end fingers as live fingers on the
+       inputs in place of tied dummies (``tests/faults/input_dummy_on_input.patch``) is caught
+       by lvs, as are a pair's drains swapped and the shifter's NAND tie gated by run; the gain
+       stage's cascodes drawn with end dummies are caught by gain_delay (0.925 ns at ff_hot).
+       Offset sigma 5.27, 4.21 and 3.50 mV (30 samples, tt; limit 8 mV). The drawn gain stage
+       meets gain_delay alone (0.880 ns at ff_hot) but the whole macro runs it as its schematic
+       (pending, ``doc/failures.md``).
    * - D5
      - CI skipped a test: the plots test skipped without matplotlib.
      - minor
      - CI installs matplotlib.
-     - TBD_D5
+     - pytest in the CI run: 212 passed, none skipped.
    * - D6
      - The model bench kept every node, 2.5 to 2.75 GB a run, and the kernel killed it when
        CI shared the machine.
      - major
      - Every bench saves only the vectors that it reads; the model bench runs as nine ngspice
        starts, cmsweep as four and amplitude as three (``doc/failures.md``).
-     - TBD_D6
+     - Peak resident memory and CPU time of every bench at tt (``make memory``, table below):
+       every bench under 1 GB. The CI run, eight benches at once on 8 cores, was green in 12.3
+       minutes of wall time and 80 CPU minutes.
 
 Crossings of the corners
 ------------------------
@@ -355,90 +383,57 @@ at six of them, each as ``signoff sim signoff/indrx130.toml BENCH --corner CORNE
 its res and cap, and ``--at`` sets vdd3, vdd18 and the temperature. signoff reached every case.
 The macro has no kit resistor or capacitor (its extracted wiring is plain capacitance), so the
 res and cap settings move nothing, and passives against transistors need no case of their own.
-The input stage and the detector run as their extracted netlists (capacitance only), the bias,
-gain and shift blocks on the schematic. The runs of this revision were made with OUT set to
-``build/w/crossings`` and took 35.8 CPU minutes (cmsweep 217 to 240 s a run, stress 113 to
-139 s). After the flag repair of C1, stress alone was rerun in every case with
-``OUT=build/w/flag/a1_crossings BENCHES=stress`` (``CASES`` narrows the cases in the same way);
-cmsweep was not rerun. Each case is judged by the rows these benches carry: receive_cmsweep (0 errors),
-delay_cmsweep (2.2 ns), out_low_unpowered (0 ns) and core_stress (1.98 V). core_stress binds only
-where vdd18 is 1.98 V; where it is 1.62 V, core_vmax is read against vdd18 itself, as how far
-anything is held past the core rail (1.651 to 1.653 V at the locked 1.62 V corners in the CI run).
+The runs of this revision, of the tree of commit a451a90 with ``OUT=build/crossings3``, had the
+input stage, the detector and the level shifter as their extracted netlists (capacitance only)
+and the bias cell and the gain stage on the schematic, as the CI run. Each case is judged by the
+rows these benches carry: receive_cmsweep (0 errors), delay_cmsweep (2.2 ns), out_low_unpowered
+(0 ns) and core_stress (1.98 V). core_stress binds only where vdd18 is 1.98 V; where it is
+1.62 V, core_vmax is read against vdd18 itself, as how far anything is held past the core rail.
+In every case cmsweep received with 0 errors and out stayed low while vdd3 was under 1.9 V.
 
 .. list-table::
    :header-rows: 1
-   :widths: 5 22 6 25 42
+   :widths: 5 30 8 57
 
    * - ID
      - Case
-     - Severity
-     - What was done
+     - Status
      - Run, and what it showed
    * - C1
-     - ff (fast NMOS and PMOS, res and cap low) at -40 C, vdd3 3.0 V, vdd18 1.62 V: fast and
-       cold at the low supplies.
-     - major, mended
-     - The vdd3-present flag's long sinks filled their channels through sense as vdd18 rose
-       and lifted it to 1.02 V, so the flag read vdd3 present (``doc/failures.md``). A short
-       sink on sense, turned on by an inverter of vdd3 on vdd18, now holds sense at vss while
-       vdd3 is low, and absent is a NAND of sense and vdd3, so it reads absent with vdd3 low
-       whatever sense holds.
-     - ``--corner ff_hot --at vdd=3.0 --at vdd18=1.62 --at temp=-40`` (ff_cold_cmsweep,
-       ff_cold_stress). cmsweep 0 errors, tpd_max 1.402 ns (before the repair, not rerun).
-       Before the repair, stress out_high_vdd3_low_ns read 3.64 ns, over its 0 ns: in the
-       macro whose vdd18 comes up first, hold fell at vdd18 1.2 V with vdd3 still at 0 and rose
-       again only at 26.2 ns, and out was high meanwhile. With it (``build/w/flag/a1_ff_cold_stress``)
-       out_high_vdd3_low_ns reads 0 ns and hold stays up while vdd18 ramps; core_vmax 1.6304 V,
-       10 mV past vdd18, as before; core_vpeak 1.809 V. Stress at the five corners gave
-       out_high_vdd3_low_ns 0 ns and core_vmax no higher than in the CI run (ff_hot 1.99275 V,
-       tt 1.8141 V), the other five cases 0 ns and the same core_vmax within 0.01 mV except
-       C3, and wake at ff_hot and ss_cold the same wake and power-down current
-       (``doc/failures.md``).
+     - ff (fast NMOS and PMOS, res and cap low) at -40 C, vdd3 3.0 V, vdd18 1.62 V.
+     - met
+     - ``--corner ff_hot --at vdd=3.0 --at vdd18=1.62 --at temp=-40``. cmsweep tpd_max 1.529 ns.
+       core_vmax 1.6536 V, 34 mV past vdd18 (hold to out); core_vpeak 1.715 V. The flag repair
+       of the first cut's review (vdd3-present sensed on vdd18 alone) holds: out_low_unpowered
+       0 ns.
    * - C2
-     - ss (slow NMOS and PMOS, res and cap high) at 100 C, vdd3 3.6 V, vdd18 1.98 V: slow and
-       hot at the high supplies.
-     - major
-     - None new: the events are those of ``core_stress`` at ff_hot, pending with their
-       attempts in ``doc/failures.md``.
-     - ``--corner ss_cold --at vdd=3.6 --at vdd18=1.98 --at temp=100`` (ss_hot_cmsweep,
-       ss_hot_stress). cmsweep 0 errors, tpd_max 1.815 ns. stress out_high_vdd3_low_ns 0 ns;
-       core_vmax 2.0076 V against 1.98 V, buffered to vdd18 at each rise of buffered (its dip
-       under vss, the highest at 380.3 ns in the second macro and 80.3 ns in the first);
-       core_vpeak 2.175 V.
+     - ss (slow NMOS and PMOS, res and cap high) at 100 C, vdd3 3.6 V, vdd18 1.98 V.
+     - major, pending
+     - ``--corner ss_cold --at vdd=3.6 --at vdd18=1.98 --at temp=100``. cmsweep tpd_max 2.036 ns.
+       core_vmax 2.0248 V against 1.98 V, run to hold at a data edge (343.9 ns), the events of
+       ``core_stress``; core_vpeak 2.072 V.
    * - C3
      - tt at 27 C, vdd3 3.0 V with vdd18 1.98 V: the lowest vdd3 under the highest vdd18.
-     - major
-     - None new: as C2, and as ``core_stress_mix`` at ff_hot (1.9912 V).
-     - ``--corner tt --at vdd=3.0 --at vdd18=1.98`` (tt_3v0_1v98_cmsweep,
-       tt_3v0_1v98_stress). cmsweep 0 errors, tpd_max 1.599 ns. stress
-       out_high_vdd3_low_ns 0 ns; core_vmax 1.9934 V against 1.98 V, buffered above vdd18 at
-       66.46 ns, as the second macro's hold falls at the end of its vdd3 ramp. With the flag of
-       C1 mended the same event reads 1.9939 V at the same time, with hold falling 0.16 ns later
-       (``build/w/flag/a1_crossings``). The other
-       events over 1.985 V also come at the hold changes (1.9877 V 0.8 ns after hold falls at
-       300.5 ns, 1.9873 V across out after pd rises), and those at the rises of buffered
-       reach 1.9816 V. core_vpeak 2.176 V.
+     - major, pending
+     - ``--corner tt --at vdd=3.0 --at vdd18=1.98``. cmsweep tpd_max 1.809 ns. core_vmax
+       2.0187 V against 1.98 V, run to hold (81.3 ns), as C2 and ``core_stress_mix``;
+       core_vpeak 2.073 V.
    * - C4
      - tt at 27 C, vdd3 3.6 V with vdd18 1.62 V: the highest vdd3 over the lowest vdd18.
-     - none, met
-     - None.
-     - ``--corner tt --at vdd=3.6 --at vdd18=1.62`` (tt_3v6_1v62_cmsweep,
-       tt_3v6_1v62_stress). cmsweep 0 errors, tpd_max 1.613 ns. stress
-       out_high_vdd3_low_ns 0 ns; core_vmax 1.6559 V, 36 mV past vdd18; core_vpeak 1.826 V.
+     - met
+     - ``--corner tt --at vdd=3.6 --at vdd18=1.62``. cmsweep tpd_max 1.741 ns. core_vmax
+       1.6643 V, 44 mV past vdd18; core_vpeak 1.716 V.
    * - C5
      - fs (slow NMOS, fast PMOS) at -40 C, vdd3 3.0 V, vdd18 1.62 V.
-     - none, met
-     - None.
-     - ``--corner fs_hot --at temp=-40`` (fs_cold_cmsweep, fs_cold_stress). cmsweep 0
-       errors, tpd_max 1.421 ns. stress out_high_vdd3_low_ns 0 ns; core_vmax 1.6350 V, 15 mV
-       past vdd18; core_vpeak 1.810 V.
+     - met
+     - ``--corner fs_hot --at temp=-40``. cmsweep tpd_max 1.628 ns. core_vmax 1.6631 V, 43 mV
+       past vdd18; core_vpeak 1.733 V.
    * - C6
      - sf (fast NMOS, slow PMOS) at 100 C, vdd3 3.0 V, vdd18 1.62 V.
-     - none, met
-     - None.
-     - ``--corner sf_cold --at temp=100`` (sf_hot_cmsweep, sf_hot_stress). cmsweep 0 errors,
-       tpd_max 1.903 ns, the largest of the six cases and 0.30 ns under its limit. stress
-       out_high_vdd3_low_ns 0 ns; core_vmax 1.6708 V, 51 mV past vdd18; core_vpeak 1.810 V.
+     - met
+     - ``--corner sf_cold --at temp=100``. cmsweep tpd_max 2.090 ns, the largest of the six
+       cases and 0.11 ns under its limit. core_vmax 1.6632 V, 43 mV past vdd18; core_vpeak
+       1.699 V.
 
 Stability of the wake boosters
 ------------------------------
@@ -547,18 +542,17 @@ the two common modes; a pulse is timed from its end.
      - 18.04 / 14.37
 
 Corner results of the whole CI run, drawn blocks extracted
----------------------------------------------------------
+----------------------------------------------------------
 
-From the whole CI run of ``make test`` of commit fb16b95 (``.ci/run`` on a clean clone, empty
-HOME), with the input stage and the detector as their extracted netlists (capacitance only)
-and the bias, gain and shift blocks on the schematic, at the five corners of the locked limits.
-The last column comes from the block configurations, each on its extracted block alone. The
-whole CI run before it, of commit 7f94e0f, without the model, the booster bench and the
-vdd3-present flag's repair, gave every figure of this table to the last printed digit. An
-earlier run, before the P sense diode was widened and before the cmstep measurement was mended
-(``doc/failures.md``), gave the same figures within 2.7 ps of delay and spread, detect_settle
-6.31 ns at fs_hot, and a cmstep settle of 28.33 ns at ss_cold and sf_cold, where the old
-measurement read the pulse-width distortion as settling.
+From the whole CI run of ``make test`` of commit a451a90 (``.ci/run`` on a clean clone, empty
+HOME), with the input stage, the detector and the level shifter as their extracted netlists
+(capacitance only) and the bias cell and the gain stage on the schematic, at the five corners of
+the locked limits. The last column comes from the block configurations, each on its extracted
+block alone. The cells were copied from the run's ``spec/values.csv`` files and, for prbs500
+and cmstep, from the figures in their run folders. Against the run of commit fb16b95, before the
+shifter was rebuilt and drawn, the delay grew by 0.16 to 0.32 ns (the rebuild about 0.07 to
+0.09 ns, the drawn shifter's extraction the rest), pwd fell (144.1 to 69.2 ps at worst) and
+detect_settle fell with the detector's redraw (6.65 to 5.66 ns at fs_hot).
 
 .. list-table::
    :header-rows: 1
@@ -574,77 +568,74 @@ measurement read the pulse-width distortion as settling.
      - rj, ps
      - input_gain a1_cm120 / detect_settle, ns
    * - tt
-     - 0 / 1.554 / 157.4 / 50.2
-     - 0 / 1.549
-     - 0 / 1.597
-     - 0 / 1.632 / 160.7
+     - 0 / 1.746 / 149.4 / 5.3
+     - 0 / 1.738
+     - 0 / 1.780
+     - 0 / 1.826 / 149.4
      - 0 / 0
      - 10.09 / 22.65
-     - 1.814
-     - 0.996
-     - 3.24 / 5.52
+     - 1.839
+     - 0.957
+     - 3.24 / 4.31
    * - ss_cold
-     - 0 / 1.534 / 217.3 / 111.2
-     - 0 / 1.536
-     - 0 / 1.560
-     - 0 / 1.608 / 253.8
+     - 0 / 1.725 / 208.8 / 25.3
+     - 0 / 1.717
+     - 0 / 1.744
+     - 0 / 1.794 / 251.1
      - 0 / 0
      - 10.09 / 21.59
-     - 1.653
-     - 0.869
-     - 3.55 / 5.19
+     - 1.677
+     - 0.828
+     - 3.54 / 4.24
    * - ff_hot
-     - 0 / 1.658 / 33.4 / 4.6
-     - 0 / 1.656
-     - 0 / 1.711
-     - 0 / 1.694 / 49.9
+     - 0 / 1.869 / 40.0 / 35.0
+     - 0 / 1.868
+     - 0 / 1.916
+     - 0 / 1.883 / 55.1
      - 0 / 0
-     - 10.09 / 23.86
-     - 1.993 (over 1.98)
-     - 1.206
-     - 2.86 / 5.73
+     - 10.09 / 24.12
+     - 2.019 (over 1.98)
+     - 1.167
+     - 2.87 / 4.60
    * - fs_hot
-     - 0 / 1.765 / 226.4 / 26.2
-     - 0 / 1.763
-     - 0 / 1.795
-     - 0 / 1.809 / 243.0
+     - 0 / 2.086 / 212.5 / 69.2
+     - 0 / 2.083
+     - 0 / 2.114
+     - 0 / 2.086 / 233.3
      - 0 / 0
-     - 10.09 / 21.49
-     - 1.651
-     - 1.216
-     - 2.76 / 6.65
+     - 10.09 / 21.54
+     - 1.664
+     - 1.169
+     - 2.78 / 5.66
    * - sf_cold
-     - 0 / 1.515 / 220.3 / 144.1
-     - 0 / 1.510
-     - 0 / 1.548
-     - 0 / 1.603 / 269.5
+     - 0 / 1.661 / 207.2 / 66.2
+     - 0 / 1.655
+     - 0 / 1.690
+     - 0 / 1.760 / 260.9
      - 0 / 0
      - 6.75 / 22.31
-     - 1.652
-     - 0.843
-     - 3.59 / 5.58
+     - 1.667
+     - 0.809
+     - 3.58 / 4.37
 
-pwd_mismatch at tt: 36.9 to 150.7 ps over the 10 samples (limit 250 ps). Offset sigma over 30
-samples at tt: 3.31, 3.35 and 4.90 mV at 0.05, 1.2 and 2.35 V common mode (limit 8 mV). These
-two rows are the only ones that moved from the run of commit 7f94e0f (177.9 ps; 4.22, 3.53 and
-3.28 mV): the five devices added to the vdd3-present flag come before the input stage in the
-netlist and take their own mismatch draws, so every sample of a seed draws other values for the
-input stage. With the old bias cell, sample 1 still reads -9.64, -3.56 and 1.95 mV; with the new
-one 5.25, 1.36 and 10.20 mV (``signoff sim signoff/indrx130.toml offset --corner tt --samples 2``
-on both). A sigma from 30 samples has a standard error of about 13 %, and the two sets of 30
-pooled give 3.79, 3.44 and 4.17 mV. Supply
-current at tt 1.858 mA (limit 2.5 mA). stress_mix at ff_hot: core_vmax 1.9912 V. Wake is read in
-whole bits of 3.33 ns, so 10.09 ns and 6.75 ns are one bit apart. The booster bench gave booster_settle 20.54, 19.24,
-21.81, 25.63 and 18.04 ns and booster_overshoot 22.82, 14.97, 31.98, 25.92 and 14.37 % at tt,
-ss_cold, ff_hot, fs_hot and sf_cold, both rows pending; the model bench's figures are in the next
-table. Against the first cut the delay
-grew by 0.31 to 0.45 ns, mostly from the gain stage's cascodes (``doc/failures.md``), and stays
-0.39 ns or more under its 2.2 ns limit.
+pwd_mismatch at tt: 18.6 to 156.8 ps over the 10 samples (limit 250 ps). Offset sigma over 30
+samples at tt: 5.27, 4.21 and 3.50 mV at 0.05, 1.2 and 2.35 V common mode (limit 8 mV; 3.31,
+3.35 and 4.90 mV in the run of commit fb16b95, whose input stage was drawn before its dummies
+were mended, so its mismatch draws fall on other devices; a sigma from 30 samples has a standard
+error of about 13 %). Supply current at tt 1.886 mA (limit 2.5 mA). stress_mix at ff_hot:
+core_vmax 2.0186 V. Wake is read in whole bits of 3.33 ns, so 10.09 ns and 6.75 ns are one bit
+apart. The booster bench gave booster_settle 20.49, 19.21, 21.84, 25.49 and 18.02 ns and
+booster_overshoot 22.46, 14.77, 31.47, 25.39 and 14.27 % at tt, ss_cold, ff_hot, fs_hot and
+sf_cold, both rows pending. The delay stays 0.11 ns or more under its 2.2 ns limit (delay_cmsweep
+0.086 ns), with the gain stage on the schematic; with the drawn gain stage as well it reads
+2.268 ns at fs_hot (pending).
 
-Block delays and the model, from the whole CI run
--------------------------------------------------
+Block delays and the model, from the whole CI run of commit fb16b95
+-------------------------------------------------------------------
 
-The model bench (``python3 -m indrx130.characterise``) of the same whole CI run, one run a corner.
+This section is of the run of commit fb16b95, before the shifter was rebuilt and drawn; the
+model bench's figures of the run of commit a451a90 are in the datasheet's generated model table.
+The model bench (``python3 -m indrx130.characterise``) of that run, one run a corner.
 Its fixtures hold each block alone: the input stage with the detector, loaded by the gain stage and
 the shifter, its bias lines from ideal 10 uA sources into unit diodes, at the sixteen cmsweep
 common modes with ±100 mV, and at 1.2 V with ±200, ±300 and ±450 mV; the shifter driven at s2 by
@@ -714,7 +705,7 @@ crossed in the top cell, leaves every block figure as it is and moves only the c
 whole CI run its faults check read model_delay 16.5 to 21.0 % at the five corners, worst at ff_hot.
 
 Corner results of the first cut's CI run
----------------------------------------
+----------------------------------------
 
 The rows named "see the CI run below" in the first two tables, from the first cut's whole CI
 run of ``make test``, schematic, at the five corners of the locked limits (figures as the
@@ -786,111 +777,176 @@ corners, iref itself.
 Run budget of the whole CI run, drawn blocks extracted (R8)
 -----------------------------------------------------------
 
-CPU minutes of each bench in the whole CI run of ``make test`` of commit fb16b95 (``.ci/run`` on a
-clean clone, empty HOME), held to 6 cores with ``taskset -c 0-5``, as in the first cut's table
-below: each figure is the time from a run's deck (or a command bench's start) to its log in its
-run folder, one ngspice thread a run. The whole CI run took 23.5 minutes of wall time, inside the
-30 minutes asked; the benches below take about 116 CPU minutes. The run before this revision's
-model, booster bench and planted model fault took 15.4 minutes on 8 cores and 86.7 CPU minutes
-of benches; the figures of the benches that both runs hold are the same to the last printed digit,
-except those of the two mismatch benches (offset and edges), whose samples now draw other values
-(corner results above).
+CPU minutes of each item in the whole CI run of ``make test`` of commit a451a90 (``.ci/run`` on a
+clean clone, empty HOME, 8 cores): each figure is the time from a run's deck (or a command
+bench's start) to its log in its run folder, one ngspice thread a run. The whole run took 12.3
+minutes of wall time and 80 CPU minutes (``/usr/bin/time`` around ``.ci/run``: 79.3 user, 0.7
+system), inside the 30 minutes asked; the benches below take about 76 CPU minutes, against the
+plan's 60. The block configurations' faults (three caught by lvs, two by their block rows at
+five corners), drc, lvs and pex of the four drawn blocks take a few seconds each. The amplitude
+bench is the largest item, stress and the model bench with its planted fault next.
 
 .. list-table::
    :header-rows: 1
 
    * - Item
      - Runs
-     - Budget, CPU min
      - Measured, CPU min
      - Longest run, s
    * - prbs
      - 5
-     - 12
      - 5.4
-     - 68
+     - 73
    * - prbs500
      - 5
-     - 8
-     - 3.7
-     - 48
+     - 4.1
+     - 55
    * - edges
      - 10
-     - 4
-     - 3.1
-     - 26
+     - 3.3
+     - 21
    * - offset (transient ramps)
      - 30
-     - 4
-     - 4.6
-     - 11
-   * - cmstep, wake, stress, noise
-     - 20
-     - 10
-     - 10.8 (stress 8.8)
-     - 107
-   * - stress_mix (added for B1, not in the plan)
+     - 5.5
+     - 13
+   * - cmstep
+     - 5
+     - 0.5
+     - 6
+   * - wake
+     - 5
+     - 1.4
+     - 18
+   * - stress
+     - 5
+     - 9.6
+     - 125
+   * - stress_mix
      - 1
-     - none
-     - 1.8
-     - 106
-   * - cmsweep (added for S1, not in the plan)
+     - 1.9
+     - 111
+   * - noise
      - 5
-     - none
-     - 13.5
-     - 176
-   * - amplitude (added for B7, not in the plan)
-     - 5
-     - none
-     - 25.8
-     - 323
-   * - booster (added for the boosters' stability, not in the plan)
-     - 5
-     - none
      - 0.2
      - 3
-   * - model bench, its characterisations and the whole macro in one ngspice start, .noise in a second
+   * - cmsweep (four parts a corner)
+     - 20
+     - 8.1
+     - 29
+   * - amplitude (three parts a corner)
+     - 15
+     - 16.2
+     - 71
+   * - booster
      - 5
-     - 8
-     - 22.5
-     - 295
-   * - block rows input_gain and detect_settle
-     - 10
-     - none
-     - 0.1
-     - 1
-   * - faults: one in each block configuration
-     - 2
-     - 10
-     - 0.0 (lvs, and detect_settle at five corners)
-     - 1
-   * - faults: the model's, the model bench again at five corners
+     - 0.2
+     - 3
+   * - model bench (nine ngspice starts and .noise, one after another)
      - 5
-     - (in the 10 above)
-     - 24.3
-     - 320
-   * - DRC, LVS and extraction of two blocks
-     - 2
-     - 4
-     - 0.3 (signoff's own checks, wall time)
+     - 8.4
+     - 104
+   * - block rows: input_gain, detect_settle, gain_delay, shift_stress, bias_wake
+     - 25
+     - 1.7
+     - 11
+   * - fault: the model bench again at five corners
      - 5
+     - 9.1
+     - 117
 
-The items of the plan take 74.6 CPU minutes against the 52 it gave them, most of the excess the
-model bench and its planted fault, which runs that bench again at every corner (each about
-4.5 CPU minutes a corner, against 1.6 in the plan); the items added since (cmsweep, amplitude,
-stress_mix, booster, the block rows) take 41.4 more, so the whole is about 116 CPU minutes
-against the plan's 60. The amplitude bench is still the largest item, the model bench and its
-fault next.
+Peak resident memory and CPU time of every bench at tt, one at a time (``make memory``,
+``benches/review/memory.sh``, outside CI, on the tree of commit a451a90; two mismatch samples
+for edges and offset):
 
-With 2 workers, ``.ci/run`` on a clean clone of commit 06abc59 (this revision less the
-vdd3-present flag's five devices) held to two cores (``taskset -c 6,7 bash .ci/run``, empty HOME,
-so that signoff's own worker count is 2) was green in 60.1 minutes of wall time: the whole
-macro's benches 46.6 minutes, its planted fault 12.3, the block configurations under a minute
-each, and pytest, stimulus and layout the rest. That is inside the 120 minutes at which CI stops,
-and twice the 30 that it aims at.
+.. list-table::
+   :header-rows: 1
 
-The last whole CI run, of commit b5c2beb on all 8 cores, was green in 18.7 minutes of wall time
-with about 107 CPU minutes of benches, and gave every figure of the report as above.
+   * - Configuration
+     - Bench
+     - Peak, MB
+     - CPU, s
+   * - indrx130
+     - prbs
+     - 332
+     - 75.2
+   * - indrx130
+     - prbs500
+     - 331
+     - 65.5
+   * - indrx130
+     - edges
+     - 329
+     - 45.7
+   * - indrx130
+     - offset
+     - 329
+     - 26.7
+   * - indrx130
+     - cmstep
+     - 126
+     - 9.9
+   * - indrx130
+     - wake
+     - 129
+     - 21.4
+   * - indrx130
+     - stress
+     - 245
+     - 130.5
+   * - indrx130
+     - stress_mix
+     - 244
+     - 134.7
+   * - indrx130
+     - cmsweep
+     - 431
+     - 121.0
+   * - indrx130
+     - noise
+     - 126
+     - 7.0
+   * - indrx130
+     - amplitude
+     - 330
+     - 209.0
+   * - indrx130
+     - model
+     - 435
+     - 115.0
+   * - indrx130
+     - booster
+     - 151
+     - 6.4
+   * - indrx130_bias
+     - bias
+     - 101
+     - 3.4
+   * - indrx130_detect
+     - detect
+     - 108
+     - 2.3
+   * - indrx130_gain
+     - gain
+     - 116
+     - 9.1
+   * - indrx130_input
+     - input
+     - 111
+     - 2.6
+   * - indrx130_shift
+     - shift
+     - 116
+     - 13.1
+
+Every peak is that of one ngspice start and is under 1 GB; the largest are the model bench
+(435 MB) and cmsweep (431 MB). Before the benches saved only the vectors that they read and were
+split into parts, the model bench peaked at 2.52 GB, cmsweep at 1.53 GB and amplitude at 0.87 GB
+(``doc/failures.md``).
+
+The run with 2 workers (R8) was last made on commit 06abc59, before the shifter was rebuilt:
+``.ci/run`` on a clean clone held to two cores (``taskset -c 6,7``, empty HOME) was green in 60.1
+minutes of wall time, inside the 120 minutes at which CI stops. It was not repeated for this
+revision.
 
 Run budget of the first cut (R8)
 --------------------------------

@@ -163,7 +163,9 @@ def tables(data, run_name):
             if record["status"] == "not in this run":
                 print(f"plots: {name}: row {record['name']} is not in the run's report", file=sys.stderr)
         heading = f"**{name}**, SIGNOFF {report['verdict']}."
-        if schematic:
+        if schematic and not extracted:
+            heading += f" The {words(schematic)} as schematics: no cell of it is drawn yet."
+        elif schematic:
             heading += (f" In this table, extracted blocks means the {words(extracted)} as extracted netlists"
                         f" with the {words(schematic)} as schematics.")
         else:

@@ -527,7 +527,9 @@ def row_records(config, report, values, extracted):
     items = {item["name"]: item for item in spec["items"]}
     items.update(stretch_items(spec.get("notes", [])))
     names = {row["name"] for row in config["rows"]}
-    unknown = [name for name in items if name not in names and name != "corners"]
+    # a cell with no layout yet adds an item NAME/schematic beside the row's own item NAME
+    unknown = [name for name in items if name not in names and name != "corners"
+               and not (name.endswith("/schematic") and name[:-len("/schematic")] in names)]
     if unknown:
         raise RunError(f"{config['name']}: the report has rows {unknown} that the configuration lacks")
     records = []

@@ -9,7 +9,7 @@ from indrx130 import prbs
 from indrx130.runfolder import (
     RunError, bench_cells, current_by_common_mode, delay_by_amplitude, delay_by_common_mode, fold_eye, run_text,
     load_config, read_command_log, read_figures, read_model, read_values, replace_generated, row_records,
-    rows_markdown, sample_figures)
+    rows_markdown, sample_figures, status_text)
 from tests import synth
 
 CASES = pytest.root / "tests" / "cases" / "plots"
@@ -440,6 +440,15 @@ def test_rows_table_status(tmp_path):
     dropped = report["checks"]["spec"]["items"].pop(2)
     records = {record["name"]: record for record in row_records(config, report, read_values(folder), [])}
     assert records[dropped["name"]]["status"] == "not in this run"
+    # the schematic item that a cell with no layout adds beside its row is the row's own
+    kept = report["checks"]["spec"]["items"][0]
+    report["checks"]["spec"]["items"].append({"name": f"{kept['name']}/schematic", "status": "fail", "text": ""})
+    records = {record["name"]: record for record in row_records(config, report, read_values(folder), [])}
+    assert records[kept["name"]]["status"] == status_text({}, kept)
+    report["checks"]["spec"]["items"].append({"name": "no_such_row/schematic", "status": "pass", "text": ""})
+    with pytest.raises(RunError):
+        row_records(config, report, read_values(folder), [])
+    report["checks"]["spec"]["items"].pop()
     report["checks"]["spec"]["items"].append({"name": "no_such_row", "status": "pass", "text": ""})
     with pytest.raises(RunError):
         row_records(config, report, read_values(folder), [])

@@ -23,48 +23,52 @@ Pins: `inp`, `inn` (each leg 0 to 2.4 V; out is high when inp > inn), `out` (vdd
 
 ## Results
 
-Every figure below is from the whole CI run of commit fb16b95, `make test` (`.ci/run` on a clean clone); a last whole CI run of commit b5c2beb, after a small refactor of the model bench, gave every figure of the report to the last digit, and the commits after it change only the documents. Its `signoff run signoff/indrx130.toml` simulates the input stage and the detector as their extracted netlists (drawn in Magic, capacitance only, parallel fingers merged) and the bias, gain and shift blocks as schematics; "extracted" in the Netlist column means that. The block rows come from `signoff run signoff/indrx130_input.toml` and `signoff/indrx130_detect.toml` in the same run, on the extracted block alone. Corners are those of the locked limits: tt (3.3 V, 1.8 V, 27 C), ss_cold (3.0 V, 1.62 V, -40 C), ff_hot (3.6 V, 1.98 V, 100 C), fs_hot (slow NMOS, fast PMOS, 3.0 V, 1.62 V, 100 C) and sf_cold (fast NMOS, slow PMOS, 3.0 V, 1.62 V, -40 C). "Worst" is the worst corner's figure and where it was found; every corner's figures are in `doc/design_review.rst`, under the corner results of the whole CI run.
+Every figure below is from the whole CI run of commit a451a90, `make test` (`.ci/run` on a clean clone, empty HOME); the commits after it change only the documents, the plots' reader and its test. Its `signoff run signoff/indrx130.toml` simulates the input stage, the detector and the level shifter as their extracted netlists (drawn in Magic, capacitance only, parallel fingers merged) and the bias cell and the gain stage as schematics; "extracted" in the Netlist column means that. The block rows come from `signoff run` of `signoff/indrx130_input.toml`, `indrx130_detect.toml`, `indrx130_gain.toml` and `indrx130_shift.toml` in the same run, each on its extracted block alone, and of `indrx130_bias.toml` on its schematic. Corners are those of the locked limits: tt (3.3 V, 1.8 V, 27 C), ss_cold (3.0 V, 1.62 V, -40 C), ff_hot (3.6 V, 1.98 V, 100 C), fs_hot (slow NMOS, fast PMOS, 3.0 V, 1.62 V, 100 C) and sf_cold (fast NMOS, slow PMOS, 3.0 V, 1.62 V, -40 C). "Worst" is the worst corner's figure and where it was found; every corner's figures are in the datasheet's generated tables (`doc/datasheet.md`). The run took 12.3 minutes of wall time and 80 CPU minutes on 8 cores.
 
 | Row | Limit | Worst figure | Netlist | Run | Status |
 |---|---|---|---|---|---|
 | receive_tt: PRBS7, 127 bits at 300 Mb/s, CM 0.05, 1.2, 2.35 V, tt | 0 errors | 0 errors | extracted | prbs, tt | met |
 | receive: the same at every corner | 0 errors | 0 errors at all five | extracted | prbs, 5 corners | met |
-| delay: largest edge, any CM | 2.2 ns | 1.765 ns, fs_hot (tt 1.554) | extracted | prbs, 5 corners | met |
-| delay_spread: spread of mean tPLH or tPHL over the CMs | 300 ps | 226.4 ps, fs_hot (tt 157.4) | extracted | prbs, 5 corners | met |
-| pwd: \|mean tPLH - mean tPHL\|, worst CM | 250 ps | 144.1 ps, sf_cold (tt 50.2) | extracted | prbs, 5 corners | met |
-| pwd_mismatch: every one of 10 mismatch samples, tt | 250 ps | 150.7 ps, sample 4 | extracted | edges, 10 samples | met |
-| offset_cm005: offset sigma at CM 0.05 V, no trim | 8 mV | 3.31 mV | extracted | offset, 30 samples, tt | met |
-| offset_cm120: offset sigma at CM 1.2 V | 8 mV | 3.35 mV | extracted | offset, 30 samples, tt | met |
-| offset_cm235: offset sigma at CM 2.35 V | 8 mV | 4.90 mV | extracted | offset, 30 samples, tt | met |
-| supply_current: both supplies at 300 Mb/s, worst CM, tt | 2.5 mA | 1.858 mA, CM 0.05 V | extracted | prbs, tt | met |
+| delay: largest edge, any CM | 2.2 ns | 2.086 ns, fs_hot (tt 1.746) | extracted | prbs, 5 corners | met |
+| delay_spread: spread of mean tPLH or tPHL over the CMs | 300 ps | 212.5 ps, fs_hot (tt 149.4) | extracted | prbs, 5 corners | met |
+| pwd: \|mean tPLH - mean tPHL\|, worst CM | 250 ps | 69.2 ps, fs_hot (tt 5.3) | extracted | prbs, 5 corners | met |
+| pwd_mismatch: every one of 10 mismatch samples, tt | 250 ps | 156.8 ps, sample 5 | extracted | edges, 10 samples | met |
+| offset_cm005: offset sigma at CM 0.05 V, no trim | 8 mV | 5.27 mV | extracted | offset, 30 samples, tt | met |
+| offset_cm120: offset sigma at CM 1.2 V | 8 mV | 4.21 mV | extracted | offset, 30 samples, tt | met |
+| offset_cm235: offset sigma at CM 2.35 V | 8 mV | 3.50 mV | extracted | offset, 30 samples, tt | met |
+| supply_current: both supplies at 300 Mb/s, worst CM, tt | 2.5 mA | 1.886 mA | extracted | prbs, tt | met |
 | cm_step: errors through 5 ns CM ramps 0.05 to 2.35 V | 0 errors | 0 errors at all five | extracted | cmstep, 5 corners | met |
 | wake: pd released to the first of 127 right bits | 100 ns | 10.09 ns, tt, ss_cold, ff_hot, fs_hot (read in whole bits of 3.33 ns) | extracted | wake, 5 corners | met |
-| core_stress: largest voltage held 100 ps on a core device | 1.98 V | 1.99275 V, ff_hot (tt 1.814) | extracted | stress, 5 corners | pending |
-| model_delay: model against transistors, worst CM | 15 % | 1.91 %, sf_cold at 1.8 V (tt 1.28 %) | extracted | model, 5 corners | met |
+| core_stress: largest voltage held 100 ps on a core device | 1.98 V | 2.0191 V, ff_hot (tt 1.839) | extracted | stress, 5 corners | pending |
+| model_delay: model against transistors, worst CM | 15 % | 1.74 %, sf_cold (tt 1.12 %) | extracted | model, 5 corners | met |
 | receive_500 (stretch): PRBS7 at 500 Mb/s | 0 errors | 0 errors at all five | extracted | prbs500, 5 corners | met |
-| jitter_rj (stretch): rms, estimate from .noise | 10 ps | 1.216 ps, fs_hot | extracted | noise, 5 corners | met |
-| input_gain (block): input stage gain at 150 MHz, CM 1.2 V | at least 2 | 2.76, fs_hot | extracted block | input, 5 corners | met |
-| detect_settle (block): compensating currents settled after a 5 ns CM ramp | 7 ns | 6.65 ns, fs_hot | extracted block | detect, 5 corners | met |
+| jitter_rj (stretch): rms, estimate from .noise | 10 ps | 1.169 ps, fs_hot | extracted | noise, 5 corners | met |
+| input_gain (block): input stage gain at 150 MHz, CM 1.2 V | at least 2 | 2.78, fs_hot | extracted block | input, 5 corners | met |
+| detect_settle (block): compensating currents settled after a 5 ns CM ramp | 7 ns | 5.66 ns, fs_hot | extracted block | detect, 5 corners | met |
+| gain_delay (block): gain stage, s1p/s1n crossing to s2 at vdd3/2 | 0.9 ns | 0.880 ns, ff_hot | extracted block | gain, 5 corners | met |
+| shift_stress (block): core_stress on the shifter alone | 1.98 V | 1.9899 V, ff_hot (tt 1.812) | extracted block | shift, 5 corners | pending |
+| bias_wake (block): each bias line within 2 % 10 ns after pd falls | 10 ns | 16.64 ns, fs_hot (tt 12.84) | schematic block | bias, 5 corners | pending |
 | receive_cmsweep (own row): short PRBS7 at 16 static CMs, 0.05 to 2.35 V | 0 errors | 0 errors at all five | extracted | cmsweep, 5 corners | met |
-| delay_cmsweep (own row): largest edge at those CMs | 2.2 ns | 1.795 ns, fs_hot (tt 1.597) | extracted | cmsweep, 5 corners | met |
+| delay_cmsweep (own row): largest edge at those CMs | 2.2 ns | 2.114 ns, fs_hot (tt 1.780) | extracted | cmsweep, 5 corners | met |
 | receive_amplitude (own row): PRBS7 at ±100, ±200, ±450 mV, three CMs each | 0 errors | 0 errors at all five | extracted | amplitude, 5 corners | met |
-| delay_amplitude (own row): largest edge at those amplitudes | 2.2 ns | 1.809 ns, fs_hot | extracted | amplitude, 5 corners | met |
-| spread_amplitude (own row): spread over the CMs at each amplitude | 300 ps | 269.5 ps, sf_cold | extracted | amplitude, 5 corners | met |
-| pd_current (own row): both supplies in power-down, iref included | 25 uA | 23.86 uA, ff_hot | extracted | wake, 5 corners | met |
+| delay_amplitude (own row): largest edge at those amplitudes | 2.2 ns | 2.086 ns, fs_hot | extracted | amplitude, 5 corners | met |
+| spread_amplitude (own row): spread over the CMs at each amplitude | 300 ps | 260.9 ps, sf_cold | extracted | amplitude, 5 corners | met |
+| pd_current (own row): both supplies in power-down, iref included | 25 uA | 24.12 uA, ff_hot | extracted | wake, 5 corners | met |
 | out_low_unpowered (own row): out high while vdd3 is under 1.9 V | 0 ns | 0 ns at all five | extracted | stress, 5 corners | met |
-| core_stress_mix (own row): core_stress with vdd3 3.0 V, vdd18 1.98 V | 1.98 V | 1.9912 V, ff_hot | extracted | stress_mix, ff_hot | pending |
+| core_stress_mix (own row): core_stress with vdd3 3.0 V, vdd18 1.98 V | 1.98 V | 2.0186 V, ff_hot | extracted | stress_mix, ff_hot | pending |
 | out_low_unpowered_mix (own row): the same with vdd3 3.0 V | 0 ns | 0 ns, ff_hot | extracted | stress_mix, ff_hot | met |
-| booster_settle (own row): each P bias line within 1 % of its wake step, after the wake and after a current pulse | 10 ns | 25.63 ns, fs_hot (tt 20.54) | extracted | booster, 5 corners | pending |
-| booster_overshoot (own row): past the final value, in percent of the step | 10 % | 31.98 %, ff_hot (tt 22.82) | extracted | booster, 5 corners | pending |
-| drc, lvs, pex of indrx130_input and indrx130_detect | no violation, match | pass, both | layout | block configurations | met |
-| planted faults: a layout pair's drains swapped; a detector mirror at long L | caught | caught by lvs; by detect_settle (14.4 to 17.1 ns) | layout, extracted block | block configurations | met |
-| planted fault: the detector's compensating currents crossed in the top cell | caught | caught by model_delay, 16.5 to 21.0 % at the five corners | extracted | model, 5 corners | met |
+| booster_settle (own row): each P bias line within 1 % of its wake step, after the wake and after a current pulse | 10 ns | 25.49 ns, fs_hot (tt 20.49) | extracted | booster, 5 corners | pending |
+| booster_overshoot (own row): past the final value, in percent of the step | 10 % | 31.47 %, ff_hot (tt 22.46) | extracted | booster, 5 corners | pending |
+| drc, lvs, pex of the input stage, detector, gain stage and shifter | no violation, match | pass, all four | layout | block configurations | met |
+| planted layout faults: a pair's drains swapped; a dummy on the inputs; the shifter's NAND tie gated by run | caught | caught by lvs, each | layout | block configurations | met |
+| planted faults: a detector mirror at long L; the gain stage's cascodes drawn with end dummies | caught | by detect_settle (11.8 to 14.4 ns); by gain_delay (0.925 ns at ff_hot) | extracted block | block configurations | met |
+| planted fault: the detector's compensating currents crossed in the top cell | caught | caught by model_delay, 13.97 to 18.40 % at the five corners, over 15 % at three | extracted | model, 5 corners | met |
 
 The own rows close gaps that the locked rows leave: a dead zone between the N and P pairs' ranges would pass every locked row, so `cmsweep` receives data at static common modes in 0.1 V steps from 0.9 to 1.9 V and coarser steps elsewhere; `amplitude` checks that more overdrive never breaks or much slows an edge; `pd_current`, `out_low_unpowered` and the `_mix` rows check that power-down works and that out stays low without vdd3; `booster_settle` and `booster_overshoot` check that the wake boosters on the P bias lines, which are local feedback loops, settle and stay damped.
 
 The Python model `indrx130.model` gives delay, pulse-width distortion, offset and jitter against common mode, amplitude and corner. The model bench (`python3 -m indrx130.characterise`, a command bench) characterises the blocks on their own fixtures at each corner, builds the model, and holds its delay to a run of the whole macro at the same sixteen common modes in the same ngspice start; a wiring slip in the top cell, which no block fixture can see, is the planted fault of that row. The datasheet, `doc/datasheet.md`, gives the pins, the operating conditions, every row with its figure, worst corner and run, the model's agreement and the main curves.
 
-Every unmet figure is listed in `signoff/pending`, each with three recorded attempts at its cause: core_stress and core_stress_mix at ff_hot (`doc/failures.md`), the two crossings where core_vmax passes 1.98 V with the same events (ss at 3.6 V, 1.98 V and 100 C, and tt at 3.0 V with 1.98 V; `doc/design_review.rst`, crossings of the corners), the wake boosters' settling and overshoot (none of three attempts on the bias cell kept; booster_settle waits on the wake of the input stage's cascode bias vcas, `doc/failures.md`), and the input stage's residual growth of delay with amplitude (`doc/design_review.rst`, B7).
+Every unmet figure is listed in `signoff/pending` with its reason and best figure. Of the parts built so far, each after three recorded attempts at its cause: core_stress, core_stress_mix and shift_stress at ff_hot (the shifter was rebuilt around one static vdd18 NAND on buffered; seventeen attempts at that topology are in `doc/failures.md`, and the worst events are now on the hold line from the bias cell), the crossings where core_vmax passes 1.98 V (`doc/design_review.rst`, crossings of the corners), the wake boosters' settling and overshoot (`doc/failures.md`), the input stage's residual growth of delay with amplitude (`doc/design_review.rst`, B7), and the gain stage's extracted netlist in the whole macro (with it the delay reads 2.268 ns at fs_hot; `doc/failures.md`). Not built yet: the bias cell's open-loop rebuild and layout (bias_wake, 16.64 ns on the schematic), and the whole macro as one layout (top_delay).
 
 ## Commands
 

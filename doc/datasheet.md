@@ -66,80 +66,124 @@ Resistors and capacitors are at their high values at ss_cold, fs_hot and sf_cold
 ## Results
 
 <!-- generated: run, begin (python3 doc/plots.py RUN --run NAME, or make plots) -->
-Every figure, table and plot below is from the CI run of commit fb16b95: `indrx130` SIGNOFF OPEN, `indrx130_detect` SIGNOFF PASS, `indrx130_input` SIGNOFF PASS.
+Every figure, table and plot below is from the whole CI run of commit a451a90: `indrx130` SIGNOFF OPEN, `indrx130_bias` SIGNOFF OPEN, `indrx130_detect` SIGNOFF PASS, `indrx130_gain` SIGNOFF PASS, `indrx130_input` SIGNOFF PASS, `indrx130_shift` SIGNOFF OPEN.
 <!-- generated: run, end -->
 
 The tables of this section are generated from the run's `report.json` and `spec/values.csv` by `make plots RUN=<sign-off folder> RUN_NAME="<run>"` (`python3 doc/plots.py`), which rewrites only the text between the `generated` markers and needs matplotlib. Each row is one row of a configuration in `signoff/`. A locked row comes unchanged from a locked limits file (`signoff/*.limits.toml`), which holds the specification's limits for the whole macro and the plan's budget for each drawn block. An own row is one that the project adds to close a gap that the locked rows leave. "Worst at" is where the worst figure was found. A row that fails is pending when it stands in `signoff/pending` with its reason, and missed when it does not. A stretch row is printed and gates nothing.
 
 <!-- generated: rows, begin (python3 doc/plots.py RUN --run NAME, or make plots) -->
-**indrx130**, SIGNOFF OPEN. In this table, extracted blocks means the input stage and detector as extracted netlists with the bias, gain stage, level shifter and load flop as schematics.
+**indrx130**, SIGNOFF OPEN. In this table, extracted blocks means the input stage, detector and level shifter as extracted netlists with the bias, gain stage and load flop as schematics.
 
 | Row | Kind | What | Limit | Figure | Worst at | Run | Netlist | Status |
 |---|---|---|---|---|---|---|---|---|
 | `receive_tt` | locked | PRBS7, 127 bits at 300 Mb/s, ±100 mV, common modes 0.05, 1.2 and 2.35 V, received with no error, typical corner | at most 0 bits | 0 bits | tt | prbs, tt | extracted blocks | met |
 | `receive` | locked | PRBS7, 127 bits at 300 Mb/s, ±100 mV, common modes 0.05, 1.2 and 2.35 V, received with no error (extracted core) | at most 0 bits | 0 bits | all 5 alike | prbs, 5 corners | extracted blocks | met |
-| `delay` | locked | propagation delay, largest edge at any common mode (extracted) | at most 2.2 ns | 1.765 ns | fs_hot | prbs, 5 corners | extracted blocks | met |
-| `delay_spread` | locked | spread across the three common modes of the mean tPLH, or of the mean tPHL where that is larger (extracted) | at most 300 ps | 226.4 ps | fs_hot | prbs, 5 corners | extracted blocks | met |
-| `pwd` | locked | pulse-width distortion, \|mean tPLH - mean tPHL\|, worst common mode (extracted) | at most 250 ps | 144.1 ps | sf_cold | prbs, 5 corners | extracted blocks | met |
-| `pwd_mismatch` | locked | pulse-width distortion with mismatch, every sample, typical corner | at most 250 ps | 150.7 ps | tt sample 4 | edges, 10 samples at tt | extracted blocks | met |
-| `offset_cm005` | locked | input offset sigma at 0.05 V common mode, no trim | at most 8 mV | 3.311 mV | tt, sigma of 30 samples | offset, 30 samples at tt | extracted blocks | met |
-| `offset_cm120` | locked | input offset sigma at 1.2 V common mode, no trim | at most 8 mV | 3.349 mV | tt, sigma of 30 samples | offset, 30 samples at tt | extracted blocks | met |
-| `offset_cm235` | locked | input offset sigma at 2.35 V common mode, no trim | at most 8 mV | 4.898 mV | tt, sigma of 30 samples | offset, 30 samples at tt | extracted blocks | met |
-| `supply_current` | locked | total current from both supplies at 300 Mb/s, worst common mode, typical corner (extracted) | at most 2.5 mA | 1.858 mA | tt | prbs, tt | extracted blocks | met |
+| `delay` | locked | propagation delay, largest edge at any common mode (extracted) | at most 2.2 ns | 2.086 ns | fs_hot | prbs, 5 corners | extracted blocks | met |
+| `delay_spread` | locked | spread across the three common modes of the mean tPLH, or of the mean tPHL where that is larger (extracted) | at most 300 ps | 212.5 ps | fs_hot | prbs, 5 corners | extracted blocks | met |
+| `pwd` | locked | pulse-width distortion, \|mean tPLH - mean tPHL\|, worst common mode (extracted) | at most 250 ps | 69.18 ps | fs_hot | prbs, 5 corners | extracted blocks | met |
+| `pwd_mismatch` | locked | pulse-width distortion with mismatch, every sample, typical corner | at most 250 ps | 156.8 ps | tt sample 5 | edges, 10 samples at tt | extracted blocks | met |
+| `offset_cm005` | locked | input offset sigma at 0.05 V common mode, no trim | at most 8 mV | 5.266 mV | tt, sigma of 30 samples | offset, 30 samples at tt | extracted blocks | met |
+| `offset_cm120` | locked | input offset sigma at 1.2 V common mode, no trim | at most 8 mV | 4.212 mV | tt, sigma of 30 samples | offset, 30 samples at tt | extracted blocks | met |
+| `offset_cm235` | locked | input offset sigma at 2.35 V common mode, no trim | at most 8 mV | 3.498 mV | tt, sigma of 30 samples | offset, 30 samples at tt | extracted blocks | met |
+| `supply_current` | locked | total current from both supplies at 300 Mb/s, worst common mode, typical corner (extracted) | at most 2.5 mA | 1.886 mA | tt | prbs, tt | extracted blocks | met |
 | `cm_step` | locked | bit errors at 300 Mb/s through common-mode ramps between 0.05 and 2.35 V in 5 ns, counting every bit that starts 10 ns or more after a ramp | at most 0 bits | 0 bits | all 5 alike | cmstep, 5 corners | extracted blocks | met |
-| `wake` | locked | from power-down released to the first bit after which 127 bits in a row are received correctly, with a 1 at least every other bit for the first 120 ns | at most 100 ns | 10.09 ns | ff_hot | wake, 5 corners | extracted blocks | met |
-| `core_stress` | locked | largest voltage held for 100 ps or longer across any two terminals, body included, of any 1.8 V core device of the macro, or between out and either core rail, over power-up, data and power-down | at most 1.98 V | 1.993 V | ff_hot | stress, 5 corners | extracted blocks | pending |
-| `model_delay` | locked | model delay against the transistors, worst common mode | at most 15 % | 1.91 % | sf_cold | model, 5 corners | extracted blocks | met |
+| `wake` | locked | from power-down released to the first bit after which 127 bits in a row are received correctly, with a 1 at least every other bit for the first 120 ns | at most 100 ns | 10.09 ns | fs_hot | wake, 5 corners | extracted blocks | met |
+| `core_stress` | locked | largest voltage held for 100 ps or longer across any two terminals, body included, of any 1.8 V core device of the macro, or between out and either core rail, over power-up, data and power-down | at most 1.98 V | 2.019 V | ff_hot | stress, 5 corners | extracted blocks | pending |
+| `model_delay` | locked | model delay against the transistors, worst common mode | at most 15 % | 1.743 % | sf_cold | model, 5 corners | extracted blocks | met |
 | `receive_500` | locked, stretch | PRBS7 at 500 Mb/s received with no error (extracted) | at most 0 bits | 0 bits | all 5 alike | prbs500, 5 corners | extracted blocks | met (stretch) |
-| `jitter_rj` | locked, stretch | random jitter, rms, an estimate from .noise | at most 10 ps | 1.216 ps | fs_hot | noise, 5 corners | extracted blocks | met (stretch) |
+| `jitter_rj` | locked, stretch | random jitter, rms, an estimate from .noise | at most 10 ps | 1.169 ps | fs_hot | noise, 5 corners | extracted blocks | met (stretch) |
 | `out_low_unpowered` | own | longest time out is above vdd18/2 while vdd3 is under 1.9 V and vdd18 is up (over 90 % of its value), through both supply orders and a power-down pulse | at most 0 ns | 0 ns | all 5 alike | stress, 5 corners | extracted blocks | met |
-| `core_stress_mix` | own | as core_stress, with vdd3 at 3.0 V and vdd18 at 1.98 V | at most 1.98 V | 1.991 V | ff_hot | stress_mix, ff_hot | extracted blocks | pending |
+| `core_stress_mix` | own | as core_stress, with vdd3 at 3.0 V and vdd18 at 1.98 V | at most 1.98 V | 2.019 V | ff_hot | stress_mix, ff_hot | extracted blocks | pending |
 | `out_low_unpowered_mix` | own | as out_low_unpowered, with vdd3 at 3.0 V and vdd18 at 1.98 V | at most 0 ns | 0 ns | ff_hot | stress_mix, ff_hot | extracted blocks | met |
-| `pd_current` | own | supply current of both supplies in power-down, iref included | at most 25 uA | 23.86 uA | ff_hot | wake, 5 corners | extracted blocks | met |
-| `receive_cmsweep` | own | short PRBS7 at 300 Mb/s received with no error at static common modes 0.05, 0.3, 0.6, 0.9 to 1.9 in 0.1 V steps, 2.1 and 2.35 V | at most 0 bits | 0 bits | all 5 alike | cmsweep, 5 corners | extracted blocks | met |
-| `delay_cmsweep` | own | propagation delay, largest edge over the same common modes | at most 2.2 ns | 1.795 ns | fs_hot | cmsweep, 5 corners | extracted blocks | met |
-| `receive_amplitude` | own | PRBS7, 127 bits at 300 Mb/s, received with no error at ±100, ±200 and ±450 mV, each at the lowest, middle (1.2 V) and highest common mode that keeps both legs within 0 to 2.4 V | at most 0 bits | 0 bits | all 5 alike | amplitude, 5 corners | extracted blocks | met |
-| `delay_amplitude` | own | propagation delay, largest edge over the same amplitudes and common modes | at most 2.2 ns | 1.809 ns | fs_hot | amplitude, 5 corners | extracted blocks | met |
-| `spread_amplitude` | own | at each amplitude, the spread across its three common modes of the mean tPLH, or of the mean tPHL where that is larger | at most 300 ps | 269.5 ps | sf_cold | amplitude, 5 corners | extracted blocks | met |
-| `booster_settle` | own | vbpi and vbpd, bias cell with the extracted input stage and detector at 0.05 and 2.35 V common mode: time to stay within 1 % of the line's wake step of its final value, after pd falls and after a 2 ns current pulse that lifts the settled line by about a third of that step | at most 10 ns | 25.63 ns | fs_hot | booster, 5 corners | extracted blocks | pending |
-| `booster_overshoot` | own | the same steps: largest excursion past the final value, in percent of the step (a second-order loop with 60 degrees of phase margin overshoots about 9 %) | at most 10 % | 31.98 % | ff_hot | booster, 5 corners | extracted blocks | pending |
+| `pd_current` | own | supply current of both supplies in power-down, iref included | at most 25 uA | 24.12 uA | ff_hot | wake, 5 corners | extracted blocks | met |
+| `receive_cmsweep` | own | short PRBS7 at 300 Mb/s received with no error at static common modes 0.05, 0.3, 0.6, 0.9 to 1.9 in 0.1 V steps, 2.1 and 2.35 V | at most 0 bits | 0 bits | all 20 alike | cmsweep, 5 corners, 4 parts each | extracted blocks | met |
+| `delay_cmsweep` | own | propagation delay, largest edge over the same common modes | at most 2.2 ns | 2.114 ns | fs_hot part=2 | cmsweep, 5 corners, 4 parts each | extracted blocks | met |
+| `receive_amplitude` | own | PRBS7, 127 bits at 300 Mb/s, received with no error at ±100, ±200 and ±450 mV, each at the lowest, middle (1.2 V) and highest common mode that keeps both legs within 0 to 2.4 V | at most 0 bits | 0 bits | all 15 alike | amplitude, 5 corners, 3 parts each | extracted blocks | met |
+| `delay_amplitude` | own | propagation delay, largest edge over the same amplitudes and common modes | at most 2.2 ns | 2.086 ns | fs_hot part=1 | amplitude, 5 corners, 3 parts each | extracted blocks | met |
+| `spread_amplitude` | own | at each amplitude, the spread across its three common modes of the mean tPLH, or of the mean tPHL where that is larger | at most 300 ps | 260.9 ps | sf_cold part=3 | amplitude, 5 corners, 3 parts each | extracted blocks | met |
+| `booster_settle` | own | vbpi and vbpd, bias cell with the extracted input stage and detector at 0.05 and 2.35 V common mode: time to stay within 1 % of the line's wake step of its final value, after pd falls and after a 2 ns current pulse that lifts the settled line by about a third of that step | at most 10 ns | 25.49 ns | fs_hot | booster, 5 corners | extracted blocks | pending |
+| `booster_overshoot` | own | the same steps: largest excursion past the final value, in percent of the step (a second-order loop with 60 degrees of phase margin overshoots about 9 %) | at most 10 % | 31.47 % | ff_hot | booster, 5 corners | extracted blocks | pending |
 
 Pending rows, with the reason recorded in the run:
 
-- `core_stress`: ff_hot: core_vmax 1.9928 V against 1.98 V (stress bench, drawn blocks extracted, `signoff sim signoff/indrx130.toml stress --corner ff_hot`): vdd18 is 1.98 V there, the limit itself, so no held overshoot at all may pass. The vdd3 collapse, pd rise and vdd3 ramp events of the first cut are gone (out held low by the hold port); what is left comes at each rise of buffered, where inphase and shifted fall together while the pull-down turns off and buffered dips under vss for about 100 ps, and at the hold changes. Three recorded attempts at this cause in doc/failures.md did not close it; the best, a charge-cancelling device on buffered, gave 1.989 V and a slower data path and was not kept
-- `core_stress_mix`: ff_hot: core_vmax 1.9912 V against 1.98 V (stress_mix bench, vdd3 3.0 V with vdd18 1.98 V, drawn blocks extracted): the same events as core_stress; recorded with its attempts in doc/failures.md, the best of which gave 1.9900 V and was not kept
+- `core_stress`: ff_hot: core_vmax 2.0191 V against 1.98 V (stress bench, input stage, detector and shifter extracted, the whole CI run; `signoff sim signoff/indrx130.toml stress --corner ff_hot`): vdd18 is 1.98 V there, the limit itself, so no held excursion past a core rail may pass. The shifter was rebuilt (design review D1, D2): buffered is now driven by one static NAND2 of core devices on vdd18, of shifted and run, with no keeper, switched foot or sequencer. Seventeen recorded attempts at this topology in doc/failures.md did not close the row; the kept one (the fifteenth) costs 87 ps of delay at ss_cold on the schematic. The worst events are now on hold, which drives core gates in the shifter (the run inverter, the NAND's tie and Xshiftoff) and which the bias cell holds only through a 0.42 um NMOS: at data edges shifted's and nandmid's edges push hold under vss while run is kicked over vdd18, 2.0191 V across run and hold for 100 ps. The bias cell and its hold output are rebuilt next
+- `core_stress_mix`: ff_hot: core_vmax 2.0186 V against 1.98 V (stress_mix bench, vdd3 3.0 V with vdd18 1.98 V, the same netlists, the whole CI run): the same events on hold as core_stress, with the same attempts in doc/failures.md
 - `booster_settle`: 18.04 to 25.63 ns against 10 ns at the five corners, worst vbpi's wake at 0.05 V common mode and fs_hot (booster bench, input stage and detector extracted, bias cell schematic, `signoff sim signoff/indrx130.toml booster --corner fs_hot`). The input stage's cascode bias vcas takes about 40 ns to come up at wake, and the swings of icp and of the keepers' drains that it sets off move vbpi; the boosters' overshoot and slow return add to it. Three recorded attempts on the bias cell in doc/failures.md met booster_overshoot at every corner run except ff_hot in the second. They left this row worse, 26.09 to 36.49 ns for the third at five corners, since a line that overshoots less charges vcas later, and none was kept. With vcas held at its settled value the third settled in 7.38 to 11.27 ns (scratch, tt, ff_hot and fs_hot), so the row waits on a faster vcas wake in the input stage
 - `booster_overshoot`: 14.37 to 31.98 % against 10 % at the five corners, worst vbpd's wake at ff_hot (booster bench, as booster_settle). The master's gates iref and ng are kicked at wake, so the branch and threshold sinks carry several times their current while the boosters turn off, and the boosters' gain of 32 (vbpi) or 16 (vbpd) carries the line on. The third recorded attempt in doc/failures.md (a charge return on iref, thresholds at three quarters of the final sense current, lower gain, bleeds on wp*) met this row at all five corners, 2.27 to 6.99 %, but was not kept, since booster_settle got worse and the wake at fs_hot came two bits later
+
+**indrx130_bias**, SIGNOFF OPEN. The bias as schematics: no cell of it is drawn yet.
+
+| Row | Kind | What | Limit | Figure | Worst at | Run | Netlist | Status |
+|---|---|---|---|---|---|---|---|---|
+| `bias_wake` | locked | after at least 200 ns of power-down, pd falls with a 100 ps edge | at most 10 ns | none |  | bias, 5 corners | schematic | pending |
+
+Pending rows, with the reason recorded in the run:
+
+- `bias_wake`: 16.64 ns against 10 ns at fs_hot, 9.49 to 16.64 ns over the five corners, four of them over (bias bench, schematic): the P lines wake through closed booster loops and vbpi settles late (design review D3). The bias cell is rebuilt open-loop next, with its layout
 
 **indrx130_detect**, SIGNOFF PASS. The detector alone, as its extracted netlist.
 
 | Row | Kind | What | Limit | Figure | Worst at | Run | Netlist | Status |
 |---|---|---|---|---|---|---|---|---|
-| `detect_settle` | locked | after a 5 ns common-mode ramp between 0.05 and 2.35 V, each way, with +100 mV differential held, the time from the ramp's end until each compensating current stays within a tenth of the full current of its final value, the full current being the larger of the two currents at the ends of the range, at that corner | at most 7 ns | 6.647 ns | fs_hot | detect, 5 corners | extracted | met |
+| `detect_settle` | locked | after a 5 ns common-mode ramp between 0.05 and 2.35 V, each way, with +100 mV differential held, the time from the ramp's end until each compensating current stays within a tenth of the full current of its final value, the full current being the larger of the two currents at the ends of the range, at that corner | at most 7 ns | 5.663 ns | fs_hot | detect, 5 corners | extracted | met |
+
+**indrx130_gain**, SIGNOFF PASS. The gain stage and load flop alone, as its extracted netlist.
+
+| Row | Kind | What | Limit | Figure | Worst at | Run | Netlist | Status |
+|---|---|---|---|---|---|---|---|---|
+| `gain_delay` | locked | the gain stage's propagation delay, from the crossing of s1p and s1n to s2 crossing vdd3/2, the largest edge of a PRBS7 (x^7 + x^6 + 1), 127 bits at 300 Mb/s after 16 settling bits | at most 0.9 ns | 0.88 ns | ff_hot | gain, 5 corners | extracted | met |
 
 **indrx130_input**, SIGNOFF PASS. The input stage alone, as its extracted netlist.
 
 | Row | Kind | What | Limit | Figure | Worst at | Run | Netlist | Status |
 |---|---|---|---|---|---|---|---|---|
-| `input_gain` | locked | differential gain from inp - inn to s1p - s1n at 150 MHz, the fundamental of 300 Mb/s, at common mode 1.2 V, where no compensating current flows | at least 2 V/V | 2.764 V/V | fs_hot | input, 5 corners | extracted | met |
+| `input_gain` | locked | differential gain from inp - inn to s1p - s1n at 150 MHz, the fundamental of 300 Mb/s, at common mode 1.2 V, where no compensating current flows | at least 2 V/V | 2.777 V/V | fs_hot | input, 5 corners | extracted | met |
+
+**indrx130_shift**, SIGNOFF OPEN. The level shifter and load flop alone, as its extracted netlist.
+
+| Row | Kind | What | Limit | Figure | Worst at | Run | Netlist | Status |
+|---|---|---|---|---|---|---|---|---|
+| `shift_stress` | locked | the largest voltage held for 100 ps or longer across any two terminals, body included, of any 1.8 V core device of the shifter, or between out and either core rail (the load's gates), with vdd3 and vdd18 at the corner's values | at most 1.98 V | 1.99 V | ff_hot | shift, 5 corners | extracted | pending |
+
+Pending rows, with the reason recorded in the run:
+
+- `shift_stress`: ff_hot: 1.9896 V against 1.98 V on the extracted shifter (shift bench): buffered and shifted a few mV past a rail for just over 100 ps at some data edges, from the overlap of up and down that keeps every edge of shifted make-before-break; met at the other four corners. The same seventeen recorded attempts as core_stress (doc/failures.md)
 <!-- generated: rows, end -->
 
 The layout checks and planted faults of the drawn blocks come from their own configurations, each on its extracted block alone.
 
 <!-- generated: checks, begin (python3 doc/plots.py RUN --run NAME, or make plots) -->
+| Check of `indrx130_bias` | Status | Result |
+|---|---|---|
+
 | Check of `indrx130_detect` | Status | Result |
 |---|---|---|
 | drc indrx130_detect | pass | no violation |
 | lvs indrx130_detect | pass | 18 devices and 8 ports match |
-| pex indrx130_detect | pass | 401.9 fF and 0 resistors of wiring |
+| pex indrx130_detect | pass | 257 fF and 0 resistors of wiring |
 | faults detect_long_remainder_mirror | pass | caught by spec:detect_settle |
+
+| Check of `indrx130_gain` | Status | Result |
+|---|---|---|
+| drc indrx130_gain | pass | no violation |
+| lvs indrx130_gain | pass | 17 devices and 6 ports match |
+| pex indrx130_gain | pass | 220.8 fF and 0 resistors of wiring |
+| faults gain_cascode_dummies | pass | caught by spec:gain_delay |
 
 | Check of `indrx130_input` | Status | Result |
 |---|---|---|
 | drc indrx130_input | pass | no violation |
 | lvs indrx130_input | pass | 23 devices and 10 ports match |
-| pex indrx130_input | pass | 837.3 fF and 0 resistors of wiring |
+| pex indrx130_input | pass | 715.9 fF and 0 resistors of wiring |
+| faults input_dummy_on_input | pass | caught by lvs:indrx130_input |
 | faults input_pair_drain_swap | pass | caught by lvs:indrx130_input |
+
+| Check of `indrx130_shift` | Status | Result |
+|---|---|---|
+| drc indrx130_shift | pass | no violation |
+| lvs indrx130_shift | pass | 27 devices and 7 ports match |
+| pex indrx130_shift | pass | 89.05 fF and 0 resistors of wiring |
+| faults shift_tie_gate_on_run | pass | caught by lvs:indrx130_shift |
 <!-- generated: checks, end -->
 
 ## Plots
@@ -181,29 +225,29 @@ Mean tPLH and tPHL of the model (circles) over those of the whole macro on trans
 We leave these out of the model, and its figures say so. Mismatch is not sampled. The offset is an estimate from gm and the kit's mismatch coefficients over the input stage's and the gain stage's matched devices, and the offset rows are judged on the offset bench's 30 samples, not on it. Jitter comes from .noise, since ngspice's devices are silent in a transient, so the random jitter and the error rate built on it are small-signal estimates at the balance point. The amplitude dependence is taken at 1.2 V and applied unchanged at every common mode. The model also holds the common mode still, so it says nothing about a common-mode step or about waking from power-down.
 
 <!-- generated: model, begin (python3 doc/plots.py RUN --run NAME, or make plots) -->
-The model bench holds the model against the whole macro on transistors in the same ngspice start (input stage and detector extracted, bias, gain stage and level shifter schematic), at the 16 common modes of the cmsweep bench at ±100 mV. delay_error_pct is the larger relative error of the mean tPLH and the mean tPHL at the common mode where it is worst. The block delays are means over both edges and every common mode, and pwd is the largest over the common modes of the bench's short pattern.
+The model bench holds the model against the whole macro on transistors in the same ngspice start (input stage, detector and level shifter extracted, bias and gain stage schematic), at the 16 common modes of the cmsweep bench at ±100 mV. delay_error_pct is the larger relative error of the mean tPLH and the mean tPHL at the common mode where it is worst. The block delays are means over both edges and every common mode, and pwd is the largest over the common modes of the bench's short pattern.
 
 | Corner | delay_error_pct | Worst at | Input stage with detector | Gain stage | Shifter | pwd, model | pwd, chain |
 |---|---|---|---|---|---|---|---|
-| tt | 1.28 % | 1.00 V | 495 ps | 681 ps | 355 ps | 53.0 ps | 49.6 ps |
-| ss_cold | 0.64 % | 2.35 V | 407 ps | 616 ps | 420 ps | 110.6 ps | 113.2 ps |
-| ff_hot | 1.52 % | 0.60 V | 572 ps | 759 ps | 332 ps | 8.4 ps | 7.2 ps |
-| fs_hot | 0.43 % | 1.10 V | 578 ps | 716 ps | 437 ps | 28.8 ps | 31.6 ps |
-| sf_cold | 1.91 % | 1.80 V | 383 ps | 635 ps | 393 ps | 145.9 ps | 148.6 ps |
+| tt | 1.12 % | 1.80 V | 482 ps | 647 ps | 612 ps | 17.0 ps | 9.5 ps |
+| ss_cold | 0.52 % | 0.90 V | 395 ps | 588 ps | 686 ps | 22.7 ps | 29.0 ps |
+| ff_hot | 1.55 % | 1.30 V | 559 ps | 722 ps | 580 ps | 50.0 ps | 44.6 ps |
+| fs_hot | 0.43 % | 0.05 V | 563 ps | 683 ps | 778 ps | 81.5 ps | 81.7 ps |
+| sf_cold | 1.74 % | 1.70 V | 374 ps | 603 ps | 622 ps | 66.8 ps | 70.9 ps |
 
 Offset sigma is given at 0.05, 1.2 and 2.35 V, the estimate from each device's gm and the kit's mismatch beside the offset bench's sample sigma where that bench runs. The model's rj is the largest of its five .noise common modes, beside the noise bench's whole macro at 1.2 V. The eye is the model's PRBS15 at the worst of the 16 common modes.
 
 | Corner | Offset sigma, estimate | Offset sigma, offset bench | rj, estimate | rj, noise bench | PRBS15 eye width | Width at 1e-12 | log10 error rate, estimate |
 |---|---|---|---|---|---|---|---|
-| tt | 5.22, 3.65, 3.94 mV | 3.31, 3.35, 4.90 mV (30 samples) | 1.05 ps | 1.00 ps | 3269 ps | 3256 ps | -523655 |
-| ss_cold | 5.40, 3.72, 4.10 mV | not run at this corner | 0.92 ps | 0.87 ps | 3215 ps | 3203 ps | -661579 |
-| ff_hot | 5.10, 3.69, 3.71 mV | not run at this corner | 1.27 ps | 1.21 ps | 3316 ps | 3300 ps | -370443 |
-| fs_hot | 5.13, 3.74, 4.30 mV | not run at this corner | 1.31 ps | 1.22 ps | 3293 ps | 3276 ps | -346479 |
-| sf_cold | 5.48, 3.67, 4.22 mV | not run at this corner | 0.93 ps | 0.84 ps | 3177 ps | 3165 ps | -638913 |
+| tt | 5.21, 3.63, 3.92 mV | 5.27, 4.21, 3.50 mV (30 samples) | 1.03 ps | 0.96 ps | 3309 ps | 3296 ps | -561509 |
+| ss_cold | 5.38, 3.70, 4.07 mV | not run at this corner | 0.86 ps | 0.83 ps | 3301 ps | 3290 ps | -804048 |
+| ff_hot | 5.09, 3.68, 3.70 mV | not run at this corner | 1.25 ps | 1.17 ps | 3274 ps | 3257 ps | -373951 |
+| fs_hot | 5.13, 3.73, 4.28 mV | not run at this corner | 1.28 ps | 1.17 ps | 3243 ps | 3227 ps | -350138 |
+| sf_cold | 5.46, 3.65, 4.19 mV | not run at this corner | 0.84 ps | 0.81 ps | 3256 ps | 3245 ps | -827488 |
 
-The error rate is a dual-Dirac estimate for a sampler at the eye's centre, with every edge at the worst end of its deterministic jitter and Gaussian random jitter of the rj from .noise. At every corner half the eye is at least 1263 rj wide, so the estimate only says that the eye is open by that many rj.
+The error rate is a dual-Dirac estimate for a sampler at the eye's centre, with every edge at the worst end of its deterministic jitter and Gaussian random jitter of the rj from .noise. At every corner half the eye is at least 1270 rj wide, so the estimate only says that the eye is open by that many rj.
 
-The model_delay row allows at most 15 % at every corner and common mode. The run's report gives 1.91 %, and the row is met.
+The model_delay row allows at most 15 % at every corner and common mode. The run's report gives 1.743 %, and the row is met.
 <!-- generated: model, end -->
 
 ## Layout
@@ -216,9 +260,11 @@ The input stage and the detector are drawn in Magic from the kit's device genera
 
 ## Not done
 
-Every row that is not met stands in `signoff/pending`, each after three recorded attempts at its cause, with its best figure:
+Every row that is not met stands in `signoff/pending` with its reason and its best figure; each row of a part built so far, after three recorded attempts at its cause:
 
-- core_stress and core_stress_mix miss their 1.98 V limit at ff_hot (1.99275 and 1.9912 V in the CI run of commit fb16b95). The events are buffered dipping under vss for about 100 ps at each of its rises, and some at the changes of hold (`doc/failures.md`).
-- The same events lift core_vmax past 1.98 V at two of the six crossings of the corners, ss at 3.6 V, 1.98 V and 100 C (2.0076 V) and tt at 3.0 V with 1.98 V (1.9939 V). The crossings run is outside CI (`make crossings`, design review, crossings of the corners), and out stays low with vdd3 absent at all of them.
+- core_stress and core_stress_mix miss their 1.98 V limit at ff_hot (2.0191 and 2.0186 V in the whole CI run of commit a451a90), and the shifter's own shift_stress by 10 mV (1.9899 V, extracted). The shifter was rebuilt around one static NAND of core devices on buffered; the worst events are now on hold, which the bias cell drives weakly and which the shifter's core gates now load (`doc/failures.md`). The bias cell, with its hold output, is rebuilt next.
+- The same kind of events lift core_vmax past 1.98 V at two of the six crossings of the corners, ss at 3.6 V, 1.98 V and 100 C and tt at 3.0 V with 1.98 V (design review, crossings of the corners; outside CI, `make crossings`).
+- bias_wake, the bias cell's own row: 16.64 ns against 10 ns at fs_hot on the schematic. The cell is not drawn yet, and neither is the whole macro as one layout (top_delay is not run).
+- The whole macro runs the gain stage as its schematic: with its extracted netlist as well the delay is 2.268 ns at fs_hot, over 2.2 ns. The gain stage alone, drawn and extracted, meets its own row (gain_delay 0.880 ns against 0.9 ns).
 - booster_settle (18.04 to 25.63 ns against 10 ns) and booster_overshoot (14.37 to 31.98 % against 10 %). The P lines settle late mainly because the input stage's cascode bias vcas takes about 40 ns to come up at wake, and the boosters overshoot because the master's gates are kicked at wake (`doc/failures.md`). Wake itself, the row that the specification asks for, is met at 6.75 to 10.09 ns.
 - The input stage's delay still grows by 44 to 66 ps from ±100 to ±450 mV at ss_cold in the block deck of the design review (B7, schematic), though the amplitude rows are met.

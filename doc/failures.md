@@ -195,6 +195,11 @@ Each failure met while building indrx130, with its cause and its fix. Figures ar
 - Fix: each edge is held against the final delay of its own direction, the delay of the plateau's last edge of that direction. The pytest cases `test_cmstep_pulse_width_distortion_is_not_settling` and `test_cmstep_settling_under_pulse_width_distortion` (rise 150 ps faster than fall, and the reverse) fail on the old measurement and pass on the new. Re-measured on that run's waveforms, and again in the next whole CI run, settle_ns is 0 at all five corners: every edge after a ramp, the first of them 1.7 and 5 ns after the two ramps end, is within 100 ps of its final delay.
 
 
+### Datasheet tables: a configuration with no drawn cell stopped the plots
+- Seen: `make plots` on the whole CI run of commit a451a90 stopped at the bias cell's configuration, first on a report item `bias_wake/schematic` that it did not know, then on an empty list of extracted cells.
+- Cause: for a cell with no layout, signoff reports the row twice, as `bias_wake` and as `bias_wake/schematic`, and the table heading named the extracted cells without a case for none.
+- Fix: the reader takes `NAME/schematic` as the row NAME's own item (a name with no row still fails, with or without the suffix; tests in both forms), and the heading says when no cell of a configuration is drawn. The same cause had failed the CI run before it: `signoff/pending` named `bias_wake` only, so the schematic item made the bias configuration FAIL; its row is now `bias_wake*`.
+
 ### Model bench: 2.5 GB in one ngspice start, killed when CI shared the machine
 - Seen: the design review of the drawn core (D6) found the model bench at 2.75 GB a run; measured here at tt, the model bench peaked at 2.52 GB, cmsweep at 1.53 GB and amplitude at 0.87 GB (`/usr/bin/time` around `signoff sim ... --corner tt -j 1`). With eight benches at once in CI the kernel killed one.
 - Cause: two parts. The model deck kept every node of its many fixtures, and ngspice holds about 0.77 MB for each kit device instance at parse time, so a deck with every fixture and chain in one start needs GBs before the first time step.
