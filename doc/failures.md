@@ -200,6 +200,11 @@ Each failure met while building indrx130, with its cause and its fix. Figures ar
 - Cause: for a cell with no layout, signoff reports the row twice, as `bias_wake` and as `bias_wake/schematic`, and the table heading named the extracted cells without a case for none.
 - Fix: the reader takes `NAME/schematic` as the row NAME's own item (a name with no row still fails, with or without the suffix; tests in both forms), and the heading says when no cell of a configuration is drawn. The same cause had failed the CI run before it: `signoff/pending` named `bias_wake` only, so the schematic item made the bias configuration FAIL; its row is now `bias_wake*`.
 
+### A renewed fault patch lost its second file
+- Seen: the whole CI run of commit ec75362 failed at the detector's configuration: its planted fault was not caught, since the extracted detector no longer matched its schematic (xnad and xcompp at L = 2 um in the layout, 0.5 um in the schematic).
+- Cause: when the detector's wiring moved into `layout/channel.tcl`, the fault patches were renewed for the new line numbers from their first file only; `detect_long_remainder_mirror.patch` changes the layout script and the schematic together, and its schematic half was dropped.
+- Fix: the patch renewed from both files; the detector's configuration again catches it by detect_settle (`signoff run signoff/indrx130_detect.toml`). The other renewed patches each change one file.
+
 ### Model bench: 2.5 GB in one ngspice start, killed when CI shared the machine
 - Seen: the design review of the drawn core (D6) found the model bench at 2.75 GB a run; measured here at tt, the model bench peaked at 2.52 GB, cmsweep at 1.53 GB and amplitude at 0.87 GB (`/usr/bin/time` around `signoff sim ... --corner tt -j 1`). With eight benches at once in CI the kernel killed one.
 - Cause: two parts. The model deck kept every node of its many fixtures, and ngspice holds about 0.77 MB for each kit device instance at parse time, so a deck with every fixture and chain in one start needs GBs before the first time step.
