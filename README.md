@@ -23,7 +23,7 @@ Pins: `inp`, `inn` (each leg 0 to 2.4 V; out is high when inp > inn), `out` (vdd
 
 ## Results
 
-Every figure below is from the whole CI run of commit a451a90, `make test` (`.ci/run` on a clean clone, empty HOME); the commits after it change only the documents, the plots' reader and its test. Its `signoff run signoff/indrx130.toml` simulates the input stage, the detector and the level shifter as their extracted netlists (drawn in Magic, capacitance only, parallel fingers merged) and the bias cell and the gain stage as schematics; "extracted" in the Netlist column means that. The block rows come from `signoff run` of `signoff/indrx130_input.toml`, `indrx130_detect.toml`, `indrx130_gain.toml` and `indrx130_shift.toml` in the same run, each on its extracted block alone, and of `indrx130_bias.toml` on its schematic. Corners are those of the locked limits: tt (3.3 V, 1.8 V, 27 C), ss_cold (3.0 V, 1.62 V, -40 C), ff_hot (3.6 V, 1.98 V, 100 C), fs_hot (slow NMOS, fast PMOS, 3.0 V, 1.62 V, 100 C) and sf_cold (fast NMOS, slow PMOS, 3.0 V, 1.62 V, -40 C). "Worst" is the worst corner's figure and where it was found; every corner's figures are in the datasheet's generated tables (`doc/datasheet.md`). The run took 12.3 minutes of wall time and 80 CPU minutes on 8 cores.
+Every figure below is from the whole CI run of commit a451a90, `make test` (`.ci/run` on a clean clone, empty HOME). The commits after it change the documents, the plots' reader and its test, move the input stage's and detector's shared wiring procedures into `layout/channel.tcl` (the same extraction) and renew the planted fault patches for the moved lines; the last whole CI run, of commit a77cada, was green in 14.4 minutes of wall time and gave every figure of every configuration to the last digit. Its `signoff run signoff/indrx130.toml` simulates the input stage, the detector and the level shifter as their extracted netlists (drawn in Magic, capacitance only, parallel fingers merged) and the bias cell and the gain stage as schematics; "extracted" in the Netlist column means that. The block rows come from `signoff run` of `signoff/indrx130_input.toml`, `indrx130_detect.toml`, `indrx130_gain.toml` and `indrx130_shift.toml` in the same run, each on its extracted block alone, and of `indrx130_bias.toml` on its schematic. Corners are those of the locked limits: tt (3.3 V, 1.8 V, 27 C), ss_cold (3.0 V, 1.62 V, -40 C), ff_hot (3.6 V, 1.98 V, 100 C), fs_hot (slow NMOS, fast PMOS, 3.0 V, 1.62 V, 100 C) and sf_cold (fast NMOS, slow PMOS, 3.0 V, 1.62 V, -40 C). "Worst" is the worst corner's figure and where it was found; every corner's figures are in the datasheet's generated tables (`doc/datasheet.md`). The run took 12.3 minutes of wall time and 80 CPU minutes on 8 cores.
 
 | Row | Limit | Worst figure | Netlist | Run | Status |
 |---|---|---|---|---|---|
