@@ -46,13 +46,24 @@ def subckt_devices(text, cell):
     return devices
 
 
+def find_devices(devices, kind, test):
+    """Names of the devices of a kind (nfet, pfet) whose drain, gate and source pass test, in
+    order; shorted dummies (every terminal on one net) are never found."""
+    return sorted(name for name, (d, g, s, m, _) in devices.items()
+                  if kind in m and len({d, g, s}) > 1 and test(d, g, s))
+
+
+def ends(d, s):
+    """A device's two diffusion nets, either of which the extraction may call the drain."""
+    return {d, s}
+
+
 def input_roles(devices):
     """The matched devices of the input stage, found by their nets, so that the schematic and the
     extracted netlist (with its own instance names and either diffusion as drain) serve alike."""
     def find(kind, test):
-        return sorted(name for name, (d, g, s, m, _) in devices.items() if kind in m and test(d, g, s))
+        return find_devices(devices, kind, test)
 
-    ends = lambda d, s: {d, s}
     n_pair = find("nfet", lambda d, g, s: g in ("inp", "inn") and "icn" in ends(d, s))
     p_pair = find("pfet", lambda d, g, s: g in ("inp", "inn") and "icp" in ends(d, s))
     p_drains = {(ends(devices[name][0], devices[name][2]) - {"icp"}).pop() for name in p_pair}
@@ -75,12 +86,10 @@ def gain_roles(devices):
     """The matched devices of the gain stage, found by their nets as the input stage's are: the
     pair on s1p and s1n, the PMOS diodes on its drains, the PMOS mirrors from those diodes, and the
     NMOS mirror (the two devices on vss gated by one inner net that is neither vbn nor their own
-    drain). Shorted dummies (every terminal on one net) take no role."""
+    drain)."""
     def find(kind, test):
-        return sorted(name for name, (d, g, s, m, _) in devices.items()
-                      if kind in m and len({d, g, s}) > 1 and test(d, g, s))
+        return find_devices(devices, kind, test)
 
-    ends = lambda d, s: {d, s}
     pair = find("nfet", lambda d, g, s: g in ("s1p", "s1n"))
     tail = {net for name in pair for net in ends(devices[name][0], devices[name][2])
             if all(net in ends(devices[other][0], devices[other][2]) for other in pair)}
