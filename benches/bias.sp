@@ -13,7 +13,7 @@ Cvbni vbni 0 300f
 Cvbpi vbpi vdd3 650f
 Cvbnd vbnd 0 100f
 Cvbpd vbpd vdd3 200f
-Cvbng vbng 0 200f
+Cvbng vbng 0 260f
 
 .save v(pd) v(vdd3) v(vbni) v(vbpi) v(vbnd) v(vbpd) v(vbng)
 .tran 20p 650n 0 100p

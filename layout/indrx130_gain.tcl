@@ -169,8 +169,8 @@ set rowy [expr {[lindex $r 3] + 2.6}]
 lassign [slots tail "ABBA BAAB" {A {dp s1p} B {dn s1n}}] strips gates
 place nfet_g5v0d10v5 [list [list 3.75 0.5 $strips $gates 1]] {dp -1.2 tail 0 dn 1.2} vss
 
-# tail: 9 units of XTAIL
-lassign [slots vss "TTTTTTTTT" {T {tail vbn}}] strips gates
+# tail: 12 units of XTAIL
+lassign [slots vss "TTTTTTTTTTTT" {T {tail vbn}}] strips gates
 place nfet_g5v0d10v5 [list [list 4 1 $strips $gates 1]] {tail -0.6 vss 0.6} vss
 
 # trunks and port labels; landings of one net closer than two tracks are joined on metal 2

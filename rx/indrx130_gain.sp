@@ -1,6 +1,6 @@
 * indrx130_gain: symmetrical OTA, s1p/s1n to single-ended s2
 .subckt indrx130_gain s1p s1n s2 vbn vdd3 vss
-XTAIL tail vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=72 l=1 nf=18 ad=11.6 as=11.6 pd=85.8 ps=85.8 $ 18 unit fingers: 180 uA
+XTAIL tail vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=96 l=1 nf=24 ad=15.08 as=15.08 pd=111.54 ps=111.54 $ 24 unit fingers: 240 uA, for the delay at slow devices and 100 C
 
 * N input pair; matched devices in even counts of fingers that share a drain strip, for
 * common-centroid rows that end on a source strip
@@ -13,7 +13,7 @@ XLDN dn dn vdd3 vdd3 sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 nf=4 ad=1.74 as=1.74
 
 * PMOS outputs, cascoded on one gate line
 * The pull-up and the feed of the NMOS mirror then see the same Vsd whatever s2 and mr do.
-XPUP pu dp vdd3 vdd3 sky130_fd_pr__pfet_g5v0d10v5 w=12 l=0.5 nf=6 ad=2.32 as=2.32 pd=18.32 ps=18.32 $ gain 1.5: 135 uA at balance, in the loads' 2 um fingers
+XPUP pu dp vdd3 vdd3 sky130_fd_pr__pfet_g5v0d10v5 w=12 l=0.5 nf=6 ad=2.32 as=2.32 pd=18.32 ps=18.32 $ gain 1.5: 180 uA at balance, in the loads' 2 um fingers
 XPUC s2 vcp pu vdd3 sky130_fd_pr__pfet_g5v0d10v5 w=12 l=0.5 nf=4 ad=2.61 as=2.61 pd=19.74 ps=19.74 $ as wide as the mirror: light load on s2
 XPMR pm dn vdd3 vdd3 sky130_fd_pr__pfet_g5v0d10v5 w=12 l=0.5 nf=6 ad=2.32 as=2.32 pd=18.32 ps=18.32 $ gain 1.5, matches the pull-up
 XPMC mr vcp pm vdd3 sky130_fd_pr__pfet_g5v0d10v5 w=12 l=0.5 nf=4 ad=2.61 as=2.61 pd=19.74 ps=19.74 $ matches XPUC

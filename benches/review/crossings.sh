@@ -17,18 +17,19 @@ out=${OUT:-build/crossings}
 config=signoff/indrx130.toml
 
 # case: corner, then the --at settings (vdd is vdd3, vdd18 the core supply)
-declare -A corner=([ff_cold]=ff_hot [ss_hot]=ss_cold [tt_3v0_1v98]=tt [tt_3v6_1v62]=tt
-                   [fs_cold]=fs_hot [sf_hot]=sf_cold)
+declare -A corner=([ff_cold]=ff_hot [ss_hot]=ss_cold [ss_hot_3v0_1v62]=ss_cold [tt_3v0_1v98]=tt
+                   [tt_3v6_1v62]=tt [fs_cold]=fs_hot [sf_hot]=sf_cold)
 declare -A at=([ff_cold]="vdd=3.0 vdd18=1.62 temp=-40"
                [ss_hot]="vdd=3.6 vdd18=1.98 temp=100"
+               [ss_hot_3v0_1v62]="temp=100"
                [tt_3v0_1v98]="vdd=3.0 vdd18=1.98"
                [tt_3v6_1v62]="vdd=3.6 vdd18=1.62"
                [fs_cold]="temp=-40"
                [sf_hot]="temp=100")
 # vdd18 of each case, for the stress judgement
-declare -A vdd18=([ff_cold]=1.62 [ss_hot]=1.98 [tt_3v0_1v98]=1.98 [tt_3v6_1v62]=1.62
-                  [fs_cold]=1.62 [sf_hot]=1.62)
-cases=${CASES:-ff_cold ss_hot tt_3v0_1v98 tt_3v6_1v62 fs_cold sf_hot}
+declare -A vdd18=([ff_cold]=1.62 [ss_hot]=1.98 [ss_hot_3v0_1v62]=1.62 [tt_3v0_1v98]=1.98
+                  [tt_3v6_1v62]=1.62 [fs_cold]=1.62 [sf_hot]=1.62)
+cases=${CASES:-ff_cold ss_hot ss_hot_3v0_1v62 tt_3v0_1v98 tt_3v6_1v62 fs_cold sf_hot}
 benches=${BENCHES:-cmsweep stress}
 
 run_one() {
