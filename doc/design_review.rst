@@ -82,11 +82,11 @@ First review
      - ``benches/review/r5_gain_tail.sp`` through ``benches/review/run_cases.sh`` (``make
        review``), input stage, detector and gain stage on the schematic with unit bias diodes
        from ideal 10 uA sources, an op at 0.05, 1.2 and 2.35 V common mode, each with 0.1 V
-       differential (legs as in R3) and balanced. The gain tail's Vds is 0.415 to 0.517 V at
-       ss_cold and 0.703 to 0.798 V at fs_hot, and its Vds - Vdsat 0.278 to 0.381 V and 0.496
-       to 0.591 V, least at 0.05 V balanced. At the other corners the least Vds - Vdsat is
-       0.397 V (sf_cold), 0.692 V (tt) and 1.131 V (ff_hot). The tail carries 165 to 184 uA,
-       and s1 sits at 1.52 to 1.58 V at ss_cold, 1.80 to 1.87 V at fs_hot. Gain stage and
+       differential (legs as in R3) and balanced, rerun on this revision's 240 uA tail. The gain
+       tail's Vds is 0.394 to 0.488 V at ss_cold and 0.675 to 0.761 V at fs_hot, and its Vds -
+       Vdsat 0.257 to 0.351 V and 0.467 to 0.553 V, least at 0.05 V balanced. At the other
+       corners the least Vds - Vdsat is 0.378 V (sf_cold), 0.668 V (tt) and 1.103 V (ff_hot).
+       The tail carries 220 to 245 uA, and s1 sits at 1.52 to 1.58 V at ss_cold, 1.80 to 1.87 V at fs_hot. Gain stage and
        shifter together: R7. Each block's own delay at the five corners comes from the model
        bench's fixtures (``indrx130/characterise.py``; table "Block delays of the model bench"
        below): against the plan's split of 0.45, 0.55 and 0.45 ns at ss_cold and fs_hot, the
@@ -113,15 +113,15 @@ First review
        01010101 1100 111000, eight ones, eight zeros and 1010 at 300 Mb/s, out into the flop
        D pin and 4 fF. The s1 common mode is that of the input stage and detector at their
        operating point in the same deck, balanced at 1.2 V: 1.528 V (sf_cold) to 2.416 V (ff_hot). Mean
-       tPLH / tPHL / tPLH - tPHL from the s1 crossing to out at vdd18/2, seven edges each: tt
-       907 / 986 / -79 ps, ss_cold 898 / 1036 / -137 ps, ff_hot 945 / 988 / -43 ps, fs_hot
-       992 / 1055 / -63 ps, sf_cold 880 / 1055 / -174 ps, tt at vdd3 3.0 V 922 / 998 / -76
-       ps, tt at 3.6 V 900 / 981 / -82 ps. The fall is the slower edge in every case, vdd3
-       moves the difference by 6 ps at tt, and the edges of each kind span at most 10.1 ps
-       over the pattern. The mean of the two edges, 0.94 to 1.02 ns, is near the plan's
-       1.0 ns for the two blocks. The planted fault ``tests/faults/gain_weak_pulldown.patch``
-       (the NMOS mirror's output at half width, on a copy) reads tPHL 1386 ps and tPLH - tPHL
-       -616 ps at tt.
+       tPLH / tPHL / tPLH - tPHL from the s1 crossing to out at vdd18/2, seven edges each, on
+       this revision (rebuilt shifter, 240 uA gain tail): tt 922 / 959 / -37 ps, ss_cold
+       927 / 982 / -55 ps, ff_hot 952 / 961 / -10 ps, fs_hot 1072 / 1069 / 2 ps, sf_cold
+       878 / 960 / -82 ps, tt at vdd3 3.0 V 950 / 988 / -38 ps, tt at 3.6 V 905 / 941 / -35
+       ps. The fall is the slower edge except at fs_hot, vdd3 moves the difference by 2 ps at
+       tt, and the edges of each kind span at most 13.9 ps over the pattern. The mean of the
+       two edges, 0.92 to 1.07 ns, is near the plan's 1.0 ns for the two blocks. The planted
+       fault ``tests/faults/gain_weak_pulldown.patch`` (the NMOS mirror's output at half width,
+       on a copy) reads tPHL 1294 ps and tPLH - tPHL -496 ps at tt.
    * - R8
      - The CI budget left out half of what CI runs.
      - minor
@@ -222,7 +222,7 @@ blocks on the schematic, whose figures are in the corner table below.
        power-down; the own row pd_current (25 uA, both supplies, iref included); each bias
        line's time to 95 % is printed (R12).
      - ``test_wake_fails_when_pd_is_ignored``, ``test_wake_fails_on_data_held_through_power_down``
-       and ``test_wake_bias_lines_read_their_95_percent_time`` pass. CI run: wake 6.75 to 10.09 ns (limit 100 ns), pd_current 21.49 to 23.86 uA (limit 25 uA), out low through every power-down; the slowest line to 95 % is vbpi, 5.10 to 12.62 ns (ff_hot).
+       and ``test_wake_bias_lines_read_their_95_percent_time`` pass. CI run of commit a820fd0: wake 10.09 ns at all five corners (limit 100 ns), pd_current 21.54 to 24.12 uA (limit 25 uA), out low through every power-down; the slowest line to 95 % is vbpi, 5.09 to 14.21 ns (fs_hot).
    * - B4
      - Mirror outputs at another Vds than their diodes: the input stage's P-path mirrors carried
        1.345 to 1.64 times their diode's current at ss_cold; the gain stage's 0.9 width trim held
@@ -354,9 +354,10 @@ drawn and extracted in its own configuration.
        five corners. The planted fault that draws a pair's end fingers as live fingers on the
        inputs in place of tied dummies (``tests/faults/input_dummy_on_input.patch``) is caught
        by lvs, as are a pair's drains swapped and the shifter's NAND tie gated by run; the gain
-       stage's cascodes drawn with end dummies are caught by gain_delay (0.925 ns at ff_hot).
-       Offset sigma 5.27, 4.21 and 3.50 mV (30 samples, tt; limit 8 mV). The drawn gain stage
-       meets gain_delay alone (0.880 ns at ff_hot) but the whole macro runs it as its schematic
+       stage's cascodes drawn with end dummies were caught by gain_delay (0.925 ns at ff_hot)
+       until the gain tail went to 240 uA, and read 0.788 ns since, a listed miss. Offset sigma
+       5.24, 4.19 and 3.46 mV (30 samples, tt; limit 8 mV). The drawn gain stage meets
+       gain_delay alone (0.752 ns at ff_hot) but the whole macro runs it as its schematic
        (pending, ``doc/failures.md``).
    * - D5
      - CI skipped a test: the plots test skipped without matplotlib.
@@ -378,16 +379,16 @@ Crossings of the corners
 
 The five corners leave some supply and temperature combinations out. ``benches/review/crossings.sh``
 (``make crossings``, outside CI) runs the two shortest whole-macro benches, cmsweep and stress,
-at six of them, each as ``signoff sim signoff/indrx130.toml BENCH --corner CORNER --at vdd=V3
+at seven of them, each as ``signoff sim signoff/indrx130.toml BENCH --corner CORNER --at vdd=V3
 --at vdd18=V18 --at temp=T -j 1 --out OUT/CASE_BENCH``: the corner brings its kit section and
 its res and cap, and ``--at`` sets vdd3, vdd18 and the temperature. signoff reached every case.
 The macro has no kit resistor or capacitor (its extracted wiring is plain capacitance), so the
 res and cap settings move nothing, and passives against transistors need no case of their own.
-The runs of this revision, of the tree of commit a451a90 with ``OUT=build/crossings3``, had the
+The runs of this revision, of the tree of commit a820fd0 with ``OUT=build/crossings``, had the
 input stage, the detector and the level shifter as their extracted netlists (capacitance only)
 and the bias cell and the gain stage on the schematic, as the CI run. Each case is judged by the
 rows these benches carry: receive_cmsweep (0 errors), delay_cmsweep (2.2 ns), out_low_unpowered
-(0 ns) and core_stress (1.98 V). core_stress binds only where vdd18 is 1.98 V; where it is
+(0 ns) and core_stress (1.98 V). A cmsweep figure is the worst of the bench's four parts. core_stress binds only where vdd18 is 1.98 V; where it is
 1.62 V, core_vmax is read against vdd18 itself, as how far anything is held past the core rail.
 In every case cmsweep received with 0 errors and out stayed low while vdd3 was under 1.9 V.
 
@@ -402,38 +403,42 @@ In every case cmsweep received with 0 errors and out stayed low while vdd3 was u
    * - C1
      - ff (fast NMOS and PMOS, res and cap low) at -40 C, vdd3 3.0 V, vdd18 1.62 V.
      - met
-     - ``--corner ff_hot --at vdd=3.0 --at vdd18=1.62 --at temp=-40``. cmsweep tpd_max 1.529 ns.
-       core_vmax 1.6536 V, 34 mV past vdd18 (hold to out); core_vpeak 1.715 V. The flag repair
+     - ``--corner ff_hot --at vdd=3.0 --at vdd18=1.62 --at temp=-40``. cmsweep tpd_max 1.478 ns.
+       core_vmax 1.6535 V, 34 mV past vdd18 (run to hold); core_vpeak 1.715 V. The flag repair
        of the first cut's review (vdd3-present sensed on vdd18 alone) holds: out_low_unpowered
        0 ns.
    * - C2
      - ss (slow NMOS and PMOS, res and cap high) at 100 C, vdd3 3.6 V, vdd18 1.98 V.
      - major, pending
-     - ``--corner ss_cold --at vdd=3.6 --at vdd18=1.98 --at temp=100``. cmsweep tpd_max 2.036 ns.
-       core_vmax 2.0248 V against 1.98 V, run to hold at a data edge (343.9 ns), the events of
+     - ``--corner ss_cold --at vdd=3.6 --at vdd18=1.98 --at temp=100``. cmsweep tpd_max 1.980 ns.
+       core_vmax 2.0248 V against 1.98 V, run to hold at a data edge (313.7 ns), the events of
        ``core_stress``; core_vpeak 2.072 V.
    * - C3
      - tt at 27 C, vdd3 3.0 V with vdd18 1.98 V: the lowest vdd3 under the highest vdd18.
      - major, pending
-     - ``--corner tt --at vdd=3.0 --at vdd18=1.98``. cmsweep tpd_max 1.809 ns. core_vmax
+     - ``--corner tt --at vdd=3.0 --at vdd18=1.98``. cmsweep tpd_max 2.000 ns. core_vmax
        2.0187 V against 1.98 V, run to hold (81.3 ns), as C2 and ``core_stress_mix``;
        core_vpeak 2.073 V.
    * - C4
      - tt at 27 C, vdd3 3.6 V with vdd18 1.62 V: the highest vdd3 over the lowest vdd18.
      - met
-     - ``--corner tt --at vdd=3.6 --at vdd18=1.62``. cmsweep tpd_max 1.741 ns. core_vmax
-       1.6643 V, 44 mV past vdd18; core_vpeak 1.716 V.
+     - ``--corner tt --at vdd=3.6 --at vdd18=1.62``. cmsweep tpd_max 1.927 ns. core_vmax
+       1.6644 V, 44 mV past vdd18; core_vpeak 1.716 V.
    * - C5
      - fs (slow NMOS, fast PMOS) at -40 C, vdd3 3.0 V, vdd18 1.62 V.
      - met
-     - ``--corner fs_hot --at temp=-40``. cmsweep tpd_max 1.628 ns. core_vmax 1.6631 V, 43 mV
+     - ``--corner fs_hot --at temp=-40``. cmsweep tpd_max 1.573 ns. core_vmax 1.6632 V, 43 mV
        past vdd18; core_vpeak 1.733 V.
    * - C6
      - sf (fast NMOS, slow PMOS) at 100 C, vdd3 3.0 V, vdd18 1.62 V.
      - met
-     - ``--corner sf_cold --at temp=100``. cmsweep tpd_max 2.090 ns, the largest of the six
-       cases and 0.11 ns under its limit. core_vmax 1.6632 V, 43 mV past vdd18; core_vpeak
-       1.699 V.
+     - ``--corner sf_cold --at temp=100``. cmsweep tpd_max 2.015 ns. core_vmax 1.6631 V, 43 mV
+       past vdd18; core_vpeak 1.699 V.
+   * - C7
+     - ss at 100 C, vdd3 3.0 V, vdd18 1.62 V.
+     - major, met
+     - ``--corner ss_cold --at temp=100``, as own row delay_ss_hot. cmsweep tpd_max 2.137 ns
+       (2.214 before the 240 uA gain tail). core_vmax 1.6732 V, 53 mV past vdd18.
 
 Stability of the wake boosters
 ------------------------------
@@ -544,15 +549,14 @@ the two common modes; a pulse is timed from its end.
 Corner results of the whole CI run, drawn blocks extracted
 ----------------------------------------------------------
 
-From the whole CI run of ``make test`` of commit a451a90 (``.ci/run`` on a clean clone, empty
+From the whole CI run of ``make test`` of commit a820fd0 (``.ci/run`` on a clean clone, empty
 HOME), with the input stage, the detector and the level shifter as their extracted netlists
 (capacitance only) and the bias cell and the gain stage on the schematic, at the five corners of
 the locked limits. The last column comes from the block configurations, each on its extracted
 block alone. The cells were copied from the run's ``spec/values.csv`` files and, for prbs500
-and cmstep, from the figures in their run folders. Against the run of commit fb16b95, before the
-shifter was rebuilt and drawn, the delay grew by 0.16 to 0.32 ns (the rebuild about 0.07 to
-0.09 ns, the drawn shifter's extraction the rest), pwd fell (144.1 to 69.2 ps at worst) and
-detect_settle fell with the detector's redraw (6.65 to 5.66 ns at fs_hot).
+and cmstep, from the figures in their run folders. Against the run of commit a451a90, before the
+gain stage's tail went from 180 to 240 uA, the delay fell by 0.07 to 0.10 ns at every corner,
+pwd rose (86.6 against 69.2 ps at worst) and the supply current at tt rose by 0.10 mA.
 
 .. list-table::
    :header-rows: 1
@@ -568,67 +572,67 @@ detect_settle fell with the detector's redraw (6.65 to 5.66 ns at fs_hot).
      - rj, ps
      - input_gain a1_cm120 / detect_settle, ns
    * - tt
-     - 0 / 1.746 / 149.4 / 5.3
-     - 0 / 1.738
-     - 0 / 1.780
-     - 0 / 1.826 / 149.4
+     - 0 / 1.667 / 151.3 / 22.2
+     - 0 / 1.666
+     - 0 / 1.710
+     - 0 / 1.713 / 151.3
      - 0 / 0
      - 10.09 / 22.65
      - 1.839
-     - 0.957
+     - 0.955
      - 3.24 / 4.31
    * - ss_cold
-     - 0 / 1.725 / 208.8 / 25.3
-     - 0 / 1.717
-     - 0 / 1.744
-     - 0 / 1.794 / 251.1
+     - 0 / 1.638 / 211.2 / 7.5
+     - 0 / 1.631
+     - 0 / 1.656
+     - 0 / 1.699 / 253.6
      - 0 / 0
      - 10.09 / 21.59
-     - 1.677
+     - 1.676
      - 0.828
      - 3.54 / 4.24
    * - ff_hot
-     - 0 / 1.869 / 40.0 / 35.0
-     - 0 / 1.868
-     - 0 / 1.916
-     - 0 / 1.883 / 55.1
+     - 0 / 1.794 / 41.7 / 54.7
+     - 0 / 1.786
+     - 0 / 1.842
+     - 0 / 1.794 / 58.5
      - 0 / 0
      - 10.09 / 24.12
      - 2.019 (over 1.98)
-     - 1.167
+     - 1.165
      - 2.87 / 4.60
    * - fs_hot
-     - 0 / 2.086 / 212.5 / 69.2
-     - 0 / 2.083
-     - 0 / 2.114
-     - 0 / 2.086 / 233.3
+     - 0 / 2.013 / 225.2 / 86.6
+     - 0 / 2.008
+     - 0 / 2.036
+     - 0 / 2.013 / 234.2
      - 0 / 0
      - 10.09 / 21.54
-     - 1.664
-     - 1.169
+     - 1.663
+     - 1.168
      - 2.78 / 5.66
    * - sf_cold
-     - 0 / 1.661 / 207.2 / 66.2
-     - 0 / 1.655
-     - 0 / 1.690
-     - 0 / 1.760 / 260.9
+     - 0 / 1.564 / 215.4 / 44.0
+     - 0 / 1.563
+     - 0 / 1.590
+     - 0 / 1.654 / 256.4
      - 0 / 0
-     - 6.75 / 22.31
-     - 1.667
-     - 0.809
+     - 10.09 / 22.31
+     - 1.666
+     - 0.807
      - 3.58 / 4.37
 
-pwd_mismatch at tt: 18.6 to 156.8 ps over the 10 samples (limit 250 ps). Offset sigma over 30
-samples at tt: 5.27, 4.21 and 3.50 mV at 0.05, 1.2 and 2.35 V common mode (limit 8 mV; 3.31,
-3.35 and 4.90 mV in the run of commit fb16b95, whose input stage was drawn before its dummies
-were mended, so its mismatch draws fall on other devices; a sigma from 30 samples has a standard
-error of about 13 %). Supply current at tt 1.886 mA (limit 2.5 mA). stress_mix at ff_hot:
-core_vmax 2.0186 V. Wake is read in whole bits of 3.33 ns, so 10.09 ns and 6.75 ns are one bit
-apart. The booster bench gave booster_settle 20.49, 19.21, 21.84, 25.49 and 18.02 ns and
+pwd_mismatch at tt: 28.1 to 166.6 ps over the 10 samples (limit 250 ps). Offset sigma over 30
+samples at tt: 5.24, 4.19 and 3.46 mV at 0.05, 1.2 and 2.35 V common mode (limit 8 mV; a sigma
+from 30 samples has a standard error of about 13 %). Supply current at tt 1.989 mA (limit
+2.5 mA). stress_mix at ff_hot: core_vmax 2.0186 V. Wake is read in whole bits of 3.33 ns, and
+reads 10.09 ns at all five corners (6.75 ns at sf_cold in the run of commit a451a90, one bit
+earlier). The booster bench gave booster_settle 20.49, 19.21, 21.84, 25.49 and 18.02 ns and
 booster_overshoot 22.46, 14.77, 31.47, 25.39 and 14.27 % at tt, ss_cold, ff_hot, fs_hot and
-sf_cold, both rows pending. The delay stays 0.11 ns or more under its 2.2 ns limit (delay_cmsweep
-0.086 ns), with the gain stage on the schematic; with the drawn gain stage as well it reads
-2.268 ns at fs_hot (pending).
+sf_cold, both rows pending. At the five corners the delay stays 0.16 ns or more under its 2.2 ns
+limit (delay_cmsweep 0.164 ns), and at ss, 100 C, 3.0 V and 1.62 V the own row delay_ss_hot
+reads 2.137 ns (crossing C7), with the gain stage on the schematic. With the drawn gain stage as
+well, delay_ss_hot reads 2.274 ns (pending, a scratch run outside CI).
 
 Block delays and the model, from the whole CI run of commit fb16b95
 -------------------------------------------------------------------

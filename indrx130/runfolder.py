@@ -479,6 +479,10 @@ def run_text(row, rows_values, corners):
     if all(parts) and sorted({match[1] for match in parts}) == sorted(names):
         count = len({match[2] for match in parts})
         return f"{bench}, {len(names)} corners, {count} parts each"
+    # one corner with its own settings (ss_cold part=2 temp=100), every part at the same ones
+    settled = [re.fullmatch(r"(\S+) part=(\d+) (\S.*)", where) for where in wheres]
+    if len(wheres) > 1 and all(settled) and len({(match[1], match[3]) for match in settled}) == 1:
+        return f"{bench}, {settled[0][1]} {settled[0][3]}, {len(wheres)} parts"
     return f"{bench}, {', '.join(wheres)}"
 
 
@@ -580,7 +584,9 @@ def layout_checks(report):
                 text = text.split(": ")[0]
             elif name == "pex":
                 text = text.split(" in ")[0]
-            checks.append((f"{name} {item['name']}", item["status"], text))
+            # a failed item that signoff/pending lists reads as pending, as a row does
+            status = "pending" if item["status"] == "fail" and item.get("pending") else item["status"]
+            checks.append((f"{name} {item['name']}", status, text))
     return checks
 
 

@@ -7,7 +7,8 @@ import pytest
 
 from indrx130 import prbs
 from indrx130.runfolder import (
-    RunError, bench_cells, current_by_common_mode, delay_by_amplitude, delay_by_common_mode, fold_eye, run_text,
+    RunError, bench_cells, current_by_common_mode, delay_by_amplitude, delay_by_common_mode, fold_eye, layout_checks,
+    run_text,
     load_config, read_command_log, read_figures, read_model, read_values, replace_generated, row_records,
     rows_markdown, sample_figures, status_text)
 from tests import synth
@@ -489,3 +490,28 @@ def test_run_text_of_a_bench_in_parts():
     assert run_text({"figure": "cmsweep.errors"}, parted, corners) == "cmsweep, 5 corners, 4 parts each"
     one_corner = [{"where": f"tt part={part}"} for part in (1, 2)]
     assert run_text({"figure": "cmsweep.errors"}, one_corner, corners) == "cmsweep, tt part=1, tt part=2"
+    hot = [{"where": f"ss_cold part={part} temp=100"} for part in (1, 2, 3, 4)]
+    assert run_text({"figure": "cmsweep.tpd_max_ns"}, hot, corners) == "cmsweep, ss_cold temp=100, 4 parts"
+    mixed = hot[:3] + [{"where": "ss_cold part=4 temp=27"}]
+    assert run_text({"figure": "cmsweep.tpd_max_ns"}, mixed, corners) == (
+        "cmsweep, ss_cold part=1 temp=100, ss_cold part=2 temp=100, ss_cold part=3 temp=100, ss_cold part=4 temp=27")
+
+
+def test_layout_checks_read_a_listed_fault_as_pending():
+    def check(*items):
+        return {"items": [dict(item) for item in items]}
+    report = {"name": "block", "checks": {
+        "drc": check({"name": "block", "status": "pass", "text": "no violation"}),
+        "lvs": check({"name": "block", "status": "pass", "text": "6 devices match"}),
+        "pex": check({"name": "block", "status": "pass", "text": "10 fF in 1 s"}),
+        "faults": check({"name": "listed", "status": "fail", "text": "no item went from pass to fail: see", "pending": "why"},
+                        {"name": "unlisted", "status": "fail", "text": "no item went from pass to fail: see"},
+                        {"name": "caught", "status": "pass", "text": "caught by spec:row: figure"})}}
+    checks = layout_checks(report)
+    assert checks[2] == ("pex block", "pass", "10 fF")
+    assert checks[3:] == [("faults listed", "pending", "no item went from pass to fail"),
+                          ("faults unlisted", "fail", "no item went from pass to fail"),
+                          ("faults caught", "pass", "caught by spec:row")]
+    del report["checks"]["faults"]
+    with pytest.raises(RunError):
+        layout_checks(report)

@@ -61,10 +61,16 @@ if [[ ${1:-} != --report ]]; then
 	((failed == 0)) || echo "crossings: signoff sim exited non-zero for a run (a missed row or a failed run)" >&2
 fi
 
-# the figure NAME of a run, as its measurement printed it in the run's post.log
+# the figure NAME of a run, as its measurement printed it in each part's post.log: the largest
+# over the parts, and nothing when a part printed none
 figure() {
-	local case=$1 bench=$2 name=$3
-	cat "$out/${case}_$bench"/spec/"$bench"/*/post.log 2>/dev/null | grep -E "^$name = " | tail -1 | sed -E 's/.* = //'
+	local case=$1 bench=$2 name=$3 log value values=()
+	for log in "$out/${case}_$bench"/spec/"$bench"/*/post.log; do
+		value=$(grep -E "^$name = " "$log" 2>/dev/null | tail -1 | sed -E 's/.* = //')
+		[[ -n $value ]] || return 0
+		values+=("$value")
+	done
+	printf '%s\n' "${values[@]}" | sort -g | tail -1
 }
 
 status=0

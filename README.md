@@ -2,7 +2,7 @@
 
 indrx130 is an LVDS receiver hard macro on the SKY130 kit. It takes ±100 mV of differential data at 300 Mb/s at any input common mode from 0.05 to 2.35 V, from a 50 ohm source into a 100 ohm termination, and drives full-swing 1.8 V data into the deserializer's sampling flop, with a propagation delay that stays nearly constant across that range. Its input stage is complementary (NMOS and PMOS pairs with mirror loads), and replica pairs sense the common mode and steer a compensating current into whichever pair is starved, so that gain, and with it delay, holds from one end of the range to the other. The analog path runs on vdd3 (3.0 to 3.6 V) with g5v0d10v5 devices; only the output stage is on vdd18 (1.62 to 1.98 V). A power-down pin stops every bias current.
 
-Status: every block is a transistor circuit; four of the five blocks (the input stage, the detector, the gain stage and the level shifter) are drawn in Magic, extracted and signed off alone. Every row of the whole macro runs with the input stage, the detector and the shifter as their extracted netlists (capacitance only) and the gain stage and the bias cell as schematics: with the drawn gain stage as well the delay row reads 2.268 ns at fs_hot, over its 2.2 ns (`signoff/pending`). The whole macro is not yet drawn as one layout. The design is not signed off: only SIGNOFF PASS is signed off, by `signoff`, the project's sign-off command, which the project needs and does not contain. Of the block configurations, the input stage's, the detector's and the gain stage's end in SIGNOFF PASS, the shifter's and the bias cell's in SIGNOFF OPEN; the whole macro's ends in SIGNOFF OPEN, with its unmet rows in `signoff/pending`. The datasheet is `doc/datasheet.md`.
+Status: every block is a transistor circuit; four of the five blocks (the input stage, the detector, the gain stage and the level shifter) are drawn in Magic, extracted and signed off alone. Every row of the whole macro runs with the input stage, the detector and the shifter as their extracted netlists (capacitance only) and the gain stage and the bias cell as schematics: with the drawn gain stage as well the delay holds at the five corners, but reads 2.274 ns at slow devices, 100 C and both supplies at their minimum, over its 2.2 ns (`signoff/pending`). The whole macro is not yet drawn as one layout. The design is not signed off: only SIGNOFF PASS is signed off, by `signoff`, the project's sign-off command, which the project needs and does not contain. Of the block configurations, the input stage's and the detector's end in SIGNOFF PASS, the gain stage's, the shifter's and the bias cell's in SIGNOFF OPEN; the whole macro's ends in SIGNOFF OPEN, with its unmet rows in `signoff/pending`. The datasheet is `doc/datasheet.md`.
 
 ## Block diagram
 
@@ -23,36 +23,37 @@ Pins: `inp`, `inn` (each leg 0 to 2.4 V; out is high when inp > inn), `out` (vdd
 
 ## Results
 
-Every figure below is from the whole CI run of commit a451a90, `make test` (`.ci/run` on a clean clone, empty HOME). The commits after it change the documents, the plots' reader and its test, move the input stage's and detector's shared wiring procedures into `layout/channel.tcl` (the same extraction) and renew the planted fault patches for the moved lines; the last whole CI run, of commit a77cada, was green in 14.4 minutes of wall time and gave every figure of every configuration to the last digit. Its `signoff run signoff/indrx130.toml` simulates the input stage, the detector and the level shifter as their extracted netlists (drawn in Magic, capacitance only, parallel fingers merged) and the bias cell and the gain stage as schematics; "extracted" in the Netlist column means that. The block rows come from `signoff run` of `signoff/indrx130_input.toml`, `indrx130_detect.toml`, `indrx130_gain.toml` and `indrx130_shift.toml` in the same run, each on its extracted block alone, and of `indrx130_bias.toml` on its schematic. Corners are those of the locked limits: tt (3.3 V, 1.8 V, 27 C), ss_cold (3.0 V, 1.62 V, -40 C), ff_hot (3.6 V, 1.98 V, 100 C), fs_hot (slow NMOS, fast PMOS, 3.0 V, 1.62 V, 100 C) and sf_cold (fast NMOS, slow PMOS, 3.0 V, 1.62 V, -40 C). "Worst" is the worst corner's figure and where it was found; every corner's figures are in the datasheet's generated tables (`doc/datasheet.md`). The run took 12.3 minutes of wall time and 80 CPU minutes on 8 cores.
+Every figure below is from the whole CI run of commit a820fd0, `make test` (`.ci/run` on a clean clone, empty HOME). Its `signoff run signoff/indrx130.toml` simulates the input stage, the detector and the level shifter as their extracted netlists (drawn in Magic, capacitance only, parallel fingers merged) and the bias cell and the gain stage as schematics; "extracted" in the Netlist column means that. The block rows come from `signoff run` of `signoff/indrx130_input.toml`, `indrx130_detect.toml`, `indrx130_gain.toml` and `indrx130_shift.toml` in the same run, each on its extracted block alone, and of `indrx130_bias.toml` on its schematic. Corners are those of the locked limits: tt (3.3 V, 1.8 V, 27 C), ss_cold (3.0 V, 1.62 V, -40 C), ff_hot (3.6 V, 1.98 V, 100 C), fs_hot (slow NMOS, fast PMOS, 3.0 V, 1.62 V, 100 C) and sf_cold (fast NMOS, slow PMOS, 3.0 V, 1.62 V, -40 C). "Worst" is the worst corner's figure and where it was found; every corner's figures are in the datasheet's generated tables (`doc/datasheet.md`). The run took 18.8 minutes of wall time and 102 CPU minutes on 8 cores, with two design-review runs (`make crossings` and two `make review` decks) sharing the machine for its first half.
 
 | Row | Limit | Worst figure | Netlist | Run | Status |
 |---|---|---|---|---|---|
 | receive_tt: PRBS7, 127 bits at 300 Mb/s, CM 0.05, 1.2, 2.35 V, tt | 0 errors | 0 errors | extracted | prbs, tt | met |
 | receive: the same at every corner | 0 errors | 0 errors at all five | extracted | prbs, 5 corners | met |
-| delay: largest edge, any CM | 2.2 ns | 2.086 ns, fs_hot (tt 1.746) | extracted | prbs, 5 corners | met |
-| delay_spread: spread of mean tPLH or tPHL over the CMs | 300 ps | 212.5 ps, fs_hot (tt 149.4) | extracted | prbs, 5 corners | met |
-| pwd: \|mean tPLH - mean tPHL\|, worst CM | 250 ps | 69.2 ps, fs_hot (tt 5.3) | extracted | prbs, 5 corners | met |
-| pwd_mismatch: every one of 10 mismatch samples, tt | 250 ps | 156.8 ps, sample 5 | extracted | edges, 10 samples | met |
-| offset_cm005: offset sigma at CM 0.05 V, no trim | 8 mV | 5.27 mV | extracted | offset, 30 samples, tt | met |
-| offset_cm120: offset sigma at CM 1.2 V | 8 mV | 4.21 mV | extracted | offset, 30 samples, tt | met |
-| offset_cm235: offset sigma at CM 2.35 V | 8 mV | 3.50 mV | extracted | offset, 30 samples, tt | met |
-| supply_current: both supplies at 300 Mb/s, worst CM, tt | 2.5 mA | 1.886 mA | extracted | prbs, tt | met |
+| delay: largest edge, any CM | 2.2 ns | 2.013 ns, fs_hot (tt 1.667) | extracted | prbs, 5 corners | met |
+| delay_spread: spread of mean tPLH or tPHL over the CMs | 300 ps | 225.2 ps, fs_hot (tt 151.3) | extracted | prbs, 5 corners | met |
+| pwd: \|mean tPLH - mean tPHL\|, worst CM | 250 ps | 86.6 ps, fs_hot (tt 22.2) | extracted | prbs, 5 corners | met |
+| pwd_mismatch: every one of 10 mismatch samples, tt | 250 ps | 166.6 ps, sample 5 | extracted | edges, 10 samples | met |
+| offset_cm005: offset sigma at CM 0.05 V, no trim | 8 mV | 5.24 mV | extracted | offset, 30 samples, tt | met |
+| offset_cm120: offset sigma at CM 1.2 V | 8 mV | 4.19 mV | extracted | offset, 30 samples, tt | met |
+| offset_cm235: offset sigma at CM 2.35 V | 8 mV | 3.46 mV | extracted | offset, 30 samples, tt | met |
+| supply_current: both supplies at 300 Mb/s, worst CM, tt | 2.5 mA | 1.989 mA | extracted | prbs, tt | met |
 | cm_step: errors through 5 ns CM ramps 0.05 to 2.35 V | 0 errors | 0 errors at all five | extracted | cmstep, 5 corners | met |
-| wake: pd released to the first of 127 right bits | 100 ns | 10.09 ns, tt, ss_cold, ff_hot, fs_hot (read in whole bits of 3.33 ns) | extracted | wake, 5 corners | met |
+| wake: pd released to the first of 127 right bits | 100 ns | 10.09 ns at all five (read in whole bits of 3.33 ns) | extracted | wake, 5 corners | met |
 | core_stress: largest voltage held 100 ps on a core device | 1.98 V | 2.0191 V, ff_hot (tt 1.839) | extracted | stress, 5 corners | pending |
-| model_delay: model against transistors, worst CM | 15 % | 1.74 %, sf_cold (tt 1.12 %) | extracted | model, 5 corners | met |
+| model_delay: model against transistors, worst CM | 15 % | 1.26 %, sf_cold (tt 0.80 %) | extracted | model, 5 corners | met |
 | receive_500 (stretch): PRBS7 at 500 Mb/s | 0 errors | 0 errors at all five | extracted | prbs500, 5 corners | met |
-| jitter_rj (stretch): rms, estimate from .noise | 10 ps | 1.169 ps, fs_hot | extracted | noise, 5 corners | met |
+| jitter_rj (stretch): rms, estimate from .noise | 10 ps | 1.168 ps, fs_hot | extracted | noise, 5 corners | met |
 | input_gain (block): input stage gain at 150 MHz, CM 1.2 V | at least 2 | 2.78, fs_hot | extracted block | input, 5 corners | met |
 | detect_settle (block): compensating currents settled after a 5 ns CM ramp | 7 ns | 5.66 ns, fs_hot | extracted block | detect, 5 corners | met |
-| gain_delay (block): gain stage, s1p/s1n crossing to s2 at vdd3/2 | 0.9 ns | 0.880 ns, ff_hot | extracted block | gain, 5 corners | met |
+| gain_delay (block): gain stage, s1p/s1n crossing to s2 at vdd3/2 | 0.9 ns | 0.752 ns, ff_hot | extracted block | gain, 5 corners | met |
 | shift_stress (block): core_stress on the shifter alone | 1.98 V | 1.9899 V, ff_hot (tt 1.812) | extracted block | shift, 5 corners | pending |
-| bias_wake (block): each bias line within 2 % 10 ns after pd falls | 10 ns | 16.64 ns, fs_hot (tt 12.84) | schematic block | bias, 5 corners | pending |
+| bias_wake (block): each bias line within 2 % 10 ns after pd falls | 10 ns | 16.65 ns, fs_hot (tt 12.86) | schematic block | bias, 5 corners | pending |
 | receive_cmsweep (own row): short PRBS7 at 16 static CMs, 0.05 to 2.35 V | 0 errors | 0 errors at all five | extracted | cmsweep, 5 corners | met |
-| delay_cmsweep (own row): largest edge at those CMs | 2.2 ns | 2.114 ns, fs_hot (tt 1.780) | extracted | cmsweep, 5 corners | met |
+| delay_cmsweep (own row): largest edge at those CMs | 2.2 ns | 2.036 ns, fs_hot (tt 1.710) | extracted | cmsweep, 5 corners | met |
+| delay_ss_hot (own row): largest edge at those CMs, ss at 100 C, 3.0 V, 1.62 V | 2.2 ns | 2.137 ns, 1.0 V CM | extracted | cmsweep, ss_cold at 100 C | met |
 | receive_amplitude (own row): PRBS7 at ±100, ±200, ±450 mV, three CMs each | 0 errors | 0 errors at all five | extracted | amplitude, 5 corners | met |
-| delay_amplitude (own row): largest edge at those amplitudes | 2.2 ns | 2.086 ns, fs_hot | extracted | amplitude, 5 corners | met |
-| spread_amplitude (own row): spread over the CMs at each amplitude | 300 ps | 260.9 ps, sf_cold | extracted | amplitude, 5 corners | met |
+| delay_amplitude (own row): largest edge at those amplitudes | 2.2 ns | 2.013 ns, fs_hot | extracted | amplitude, 5 corners | met |
+| spread_amplitude (own row): spread over the CMs at each amplitude | 300 ps | 256.4 ps, sf_cold | extracted | amplitude, 5 corners | met |
 | pd_current (own row): both supplies in power-down, iref included | 25 uA | 24.12 uA, ff_hot | extracted | wake, 5 corners | met |
 | out_low_unpowered (own row): out high while vdd3 is under 1.9 V | 0 ns | 0 ns at all five | extracted | stress, 5 corners | met |
 | core_stress_mix (own row): core_stress with vdd3 3.0 V, vdd18 1.98 V | 1.98 V | 2.0186 V, ff_hot | extracted | stress_mix, ff_hot | pending |
@@ -61,14 +62,15 @@ Every figure below is from the whole CI run of commit a451a90, `make test` (`.ci
 | booster_overshoot (own row): past the final value, in percent of the step | 10 % | 31.47 %, ff_hot (tt 22.46) | extracted | booster, 5 corners | pending |
 | drc, lvs, pex of the input stage, detector, gain stage and shifter | no violation, match | pass, all four | layout | block configurations | met |
 | planted layout faults: a pair's drains swapped; a dummy on the inputs; the shifter's NAND tie gated by run | caught | caught by lvs, each | layout | block configurations | met |
-| planted faults: a detector mirror at long L; the gain stage's cascodes drawn with end dummies | caught | by detect_settle (11.8 to 14.4 ns); by gain_delay (0.925 ns at ff_hot) | extracted block | block configurations | met |
-| planted fault: the detector's compensating currents crossed in the top cell | caught | caught by model_delay, 13.97 to 18.40 % at the five corners, over 15 % at three | extracted | model, 5 corners | met |
+| planted fault: a detector mirror at long L | caught | by detect_settle (11.8 to 14.4 ns) | extracted block | detect, 5 corners | met |
+| planted fault: the gain stage's cascodes drawn with end dummies | caught | not caught: gain_delay 0.788 ns at worst, 35 to 37 ps over the clean block | extracted block | gain, 5 corners | pending (listed miss) |
+| planted fault: the detector's compensating currents crossed in the top cell | caught | caught by model_delay, 14.70 to 18.99 % at the five corners, over 15 % at three | extracted | model, 5 corners | met |
 
-The own rows close gaps that the locked rows leave: a dead zone between the N and P pairs' ranges would pass every locked row, so `cmsweep` receives data at static common modes in 0.1 V steps from 0.9 to 1.9 V and coarser steps elsewhere; `amplitude` checks that more overdrive never breaks or much slows an edge; `pd_current`, `out_low_unpowered` and the `_mix` rows check that power-down works and that out stays low without vdd3; `booster_settle` and `booster_overshoot` check that the wake boosters on the P bias lines, which are local feedback loops, settle and stay damped.
+The own rows close gaps that the locked rows leave: a dead zone between the N and P pairs' ranges would pass every locked row, so `cmsweep` receives data at static common modes in 0.1 V steps from 0.9 to 1.9 V and coarser steps elsewhere; `delay_ss_hot` holds the delay at slow devices and 100 C with both supplies at their minimum, slower than every locked corner; `amplitude` checks that more overdrive never breaks or much slows an edge; `pd_current`, `out_low_unpowered` and the `_mix` rows check that power-down works and that out stays low without vdd3; `booster_settle` and `booster_overshoot` check that the wake boosters on the P bias lines, which are local feedback loops, settle and stay damped.
 
 The Python model `indrx130.model` gives delay, pulse-width distortion, offset and jitter against common mode, amplitude and corner. The model bench (`python3 -m indrx130.characterise`, a command bench) characterises the blocks on their own fixtures at each corner, builds the model, and holds its delay to a run of the whole macro at the same sixteen common modes in the same ngspice start; a wiring slip in the top cell, which no block fixture can see, is the planted fault of that row. The datasheet, `doc/datasheet.md`, gives the pins, the operating conditions, every row with its figure, worst corner and run, the model's agreement and the main curves.
 
-Every unmet figure is listed in `signoff/pending` with its reason and best figure. Of the parts built so far, each after three recorded attempts at its cause: core_stress, core_stress_mix and shift_stress at ff_hot (the shifter was rebuilt around one static vdd18 NAND on buffered; seventeen attempts at that topology are in `doc/failures.md`, and the worst events are now on the hold line from the bias cell), the crossings where core_vmax passes 1.98 V (`doc/design_review.rst`, crossings of the corners), the wake boosters' settling and overshoot (`doc/failures.md`), the input stage's residual growth of delay with amplitude (`doc/design_review.rst`, B7), and the gain stage's extracted netlist in the whole macro (with it the delay reads 2.268 ns at fs_hot; `doc/failures.md`). Not built yet: the bias cell's open-loop rebuild and layout (bias_wake, 16.64 ns on the schematic), and the whole macro as one layout (top_delay).
+Every unmet figure is listed in `signoff/pending` with its reason and best figure. Of the parts built so far, each after three recorded attempts at its cause: core_stress, core_stress_mix and shift_stress at ff_hot (the shifter was rebuilt around one static vdd18 NAND on buffered; seventeen attempts at that topology are in `doc/failures.md`, and the worst events are now on the hold line from the bias cell), the crossings where core_vmax passes 1.98 V (`doc/design_review.rst`, crossings of the corners), the wake boosters' settling and overshoot (`doc/failures.md`), the input stage's residual growth of delay with amplitude (`doc/design_review.rst`, B7), and the gain stage's extracted netlist in the whole macro (with it delay_ss_hot reads 2.274 ns, while the five corners are met; `doc/failures.md`). The gain stage's planted layout fault is no longer caught by gain_delay, whose margin grew to about 150 ps with the 240 uA tail, and stays in as a listed miss. Not built yet: the bias cell's open-loop rebuild and layout (bias_wake, 16.65 ns on the schematic), and the whole macro as one layout (top_delay).
 
 ## Commands
 
@@ -76,7 +78,7 @@ Every unmet figure is listed in `signoff/pending` with its reason and best figur
     make layout  # draws the input stage and the detector with Magic, and extracts them, under build/layout
     make test    # pytest, then signoff run on each configuration in signoff/, then signoff/pending
 
-`make pngs` draws the layout pictures in `doc/` from the GDS (KLayout's Python). `make plots RUN=build/signoff RUN_NAME="<run>"` draws the datasheet's plots and rewrites its generated tables from a finished sign-off folder; it needs matplotlib (`python3 -m pip install matplotlib`), which CI installs for the plots test. `make review` runs the design review's R1, R3, R5, R7 and B7 decks, `make crossings` runs cmsweep and stress at six supply and temperature combinations that the corners leave out, and `make memory` measures every bench's peak resident memory and CPU time at tt (each must stay under 1 GB), all three outside CI (see `doc/design_review.rst`). `.ci/run` installs what the tests use and calls `make test`.
+`make pngs` draws the layout pictures in `doc/` from the GDS (KLayout's Python). `make plots RUN=build/signoff RUN_NAME="<run>"` draws the datasheet's plots and rewrites its generated tables from a finished sign-off folder; it needs matplotlib (`python3 -m pip install matplotlib`), which CI installs for the plots test. `make review` runs the design review's R1, R3, R5, R7 and B7 decks, `make crossings` runs cmsweep and stress at seven supply and temperature combinations that the corners leave out, and `make memory` measures every bench's peak resident memory and CPU time at tt (each must stay under 1 GB), all three outside CI (see `doc/design_review.rst`). `.ci/run` installs what the tests use and calls `make test`.
 
 ## Tools
 

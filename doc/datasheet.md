@@ -19,7 +19,7 @@ The macro is not signed off. Only SIGNOFF PASS signs a design off, and the whole
              hold = pd or vdd3 absent
 ```
 
-The input stage, the detector, the gain stage and the level shifter are drawn in Magic. Every simulation of the whole macro uses the extracted netlists of the input stage, the detector and the shifter (capacitance only, each group of parallel fingers merged into one instance) and the schematics of the gain stage and the bias cell: with the drawn gain stage as well, the delay is 2.268 ns at fs_hot, over the 2.2 ns limit, so that netlist stays pending. The wires between the blocks are in no netlist yet: they come with the layout of the whole macro.
+The input stage, the detector, the gain stage and the level shifter are drawn in Magic. Every simulation of the whole macro uses the extracted netlists of the input stage, the detector and the shifter (capacitance only, each group of parallel fingers merged into one instance) and the schematics of the gain stage and the bias cell. With the drawn gain stage as well, the delay rows hold at the five corners (2.145 ns at fs_hot), but at slow devices, 100 C and both supplies at their minimum the delay is 2.274 ns, over the 2.2 ns limit, so that netlist stays pending. The wires between the blocks are in no netlist yet: they come with the layout of the whole macro.
 
 ## Pins
 
@@ -66,7 +66,7 @@ Resistors and capacitors are at their high values at ss_cold, fs_hot and sf_cold
 ## Results
 
 <!-- generated: run, begin (python3 doc/plots.py RUN --run NAME, or make plots) -->
-Every figure, table and plot below is from the whole CI run of commit a451a90: `indrx130` SIGNOFF OPEN, `indrx130_bias` SIGNOFF OPEN, `indrx130_detect` SIGNOFF PASS, `indrx130_gain` SIGNOFF PASS, `indrx130_input` SIGNOFF PASS, `indrx130_shift` SIGNOFF OPEN.
+Every figure, table and plot below is from the whole CI run of commit a820fd0: `indrx130` SIGNOFF OPEN, `indrx130_bias` SIGNOFF OPEN, `indrx130_detect` SIGNOFF PASS, `indrx130_gain` SIGNOFF OPEN, `indrx130_input` SIGNOFF PASS, `indrx130_shift` SIGNOFF OPEN.
 <!-- generated: run, end -->
 
 The tables of this section are generated from the run's `report.json` and `spec/values.csv` by `make plots RUN=<sign-off folder> RUN_NAME="<run>"` (`python3 doc/plots.py`), which rewrites only the text between the `generated` markers and needs matplotlib. Each row is one row of a configuration in `signoff/`. A locked row comes unchanged from a locked limits file (`signoff/*.limits.toml`), which holds the specification's limits for the whole macro and the plan's budget for each drawn block. An own row is one that the project adds to close a gap that the locked rows leave. "Worst at" is where the worst figure was found. A row that fails is pending when it stands in `signoff/pending` with its reason, and missed when it does not. A stretch row is printed and gates nothing.
@@ -78,29 +78,30 @@ The tables of this section are generated from the run's `report.json` and `spec/
 |---|---|---|---|---|---|---|---|---|
 | `receive_tt` | locked | PRBS7, 127 bits at 300 Mb/s, ±100 mV, common modes 0.05, 1.2 and 2.35 V, received with no error, typical corner | at most 0 bits | 0 bits | tt | prbs, tt | extracted blocks | met |
 | `receive` | locked | PRBS7, 127 bits at 300 Mb/s, ±100 mV, common modes 0.05, 1.2 and 2.35 V, received with no error (extracted core) | at most 0 bits | 0 bits | all 5 alike | prbs, 5 corners | extracted blocks | met |
-| `delay` | locked | propagation delay, largest edge at any common mode (extracted) | at most 2.2 ns | 2.086 ns | fs_hot | prbs, 5 corners | extracted blocks | met |
-| `delay_spread` | locked | spread across the three common modes of the mean tPLH, or of the mean tPHL where that is larger (extracted) | at most 300 ps | 212.5 ps | fs_hot | prbs, 5 corners | extracted blocks | met |
-| `pwd` | locked | pulse-width distortion, \|mean tPLH - mean tPHL\|, worst common mode (extracted) | at most 250 ps | 69.18 ps | fs_hot | prbs, 5 corners | extracted blocks | met |
-| `pwd_mismatch` | locked | pulse-width distortion with mismatch, every sample, typical corner | at most 250 ps | 156.8 ps | tt sample 5 | edges, 10 samples at tt | extracted blocks | met |
-| `offset_cm005` | locked | input offset sigma at 0.05 V common mode, no trim | at most 8 mV | 5.266 mV | tt, sigma of 30 samples | offset, 30 samples at tt | extracted blocks | met |
-| `offset_cm120` | locked | input offset sigma at 1.2 V common mode, no trim | at most 8 mV | 4.212 mV | tt, sigma of 30 samples | offset, 30 samples at tt | extracted blocks | met |
-| `offset_cm235` | locked | input offset sigma at 2.35 V common mode, no trim | at most 8 mV | 3.498 mV | tt, sigma of 30 samples | offset, 30 samples at tt | extracted blocks | met |
-| `supply_current` | locked | total current from both supplies at 300 Mb/s, worst common mode, typical corner (extracted) | at most 2.5 mA | 1.886 mA | tt | prbs, tt | extracted blocks | met |
+| `delay` | locked | propagation delay, largest edge at any common mode (extracted) | at most 2.2 ns | 2.013 ns | fs_hot | prbs, 5 corners | extracted blocks | met |
+| `delay_spread` | locked | spread across the three common modes of the mean tPLH, or of the mean tPHL where that is larger (extracted) | at most 300 ps | 225.2 ps | fs_hot | prbs, 5 corners | extracted blocks | met |
+| `pwd` | locked | pulse-width distortion, \|mean tPLH - mean tPHL\|, worst common mode (extracted) | at most 250 ps | 86.59 ps | fs_hot | prbs, 5 corners | extracted blocks | met |
+| `pwd_mismatch` | locked | pulse-width distortion with mismatch, every sample, typical corner | at most 250 ps | 166.6 ps | tt sample 5 | edges, 10 samples at tt | extracted blocks | met |
+| `offset_cm005` | locked | input offset sigma at 0.05 V common mode, no trim | at most 8 mV | 5.238 mV | tt, sigma of 30 samples | offset, 30 samples at tt | extracted blocks | met |
+| `offset_cm120` | locked | input offset sigma at 1.2 V common mode, no trim | at most 8 mV | 4.186 mV | tt, sigma of 30 samples | offset, 30 samples at tt | extracted blocks | met |
+| `offset_cm235` | locked | input offset sigma at 2.35 V common mode, no trim | at most 8 mV | 3.459 mV | tt, sigma of 30 samples | offset, 30 samples at tt | extracted blocks | met |
+| `supply_current` | locked | total current from both supplies at 300 Mb/s, worst common mode, typical corner (extracted) | at most 2.5 mA | 1.989 mA | tt | prbs, tt | extracted blocks | met |
 | `cm_step` | locked | bit errors at 300 Mb/s through common-mode ramps between 0.05 and 2.35 V in 5 ns, counting every bit that starts 10 ns or more after a ramp | at most 0 bits | 0 bits | all 5 alike | cmstep, 5 corners | extracted blocks | met |
 | `wake` | locked | from power-down released to the first bit after which 127 bits in a row are received correctly, with a 1 at least every other bit for the first 120 ns | at most 100 ns | 10.09 ns | fs_hot | wake, 5 corners | extracted blocks | met |
 | `core_stress` | locked | largest voltage held for 100 ps or longer across any two terminals, body included, of any 1.8 V core device of the macro, or between out and either core rail, over power-up, data and power-down | at most 1.98 V | 2.019 V | ff_hot | stress, 5 corners | extracted blocks | pending |
-| `model_delay` | locked | model delay against the transistors, worst common mode | at most 15 % | 1.743 % | sf_cold | model, 5 corners | extracted blocks | met |
+| `model_delay` | locked | model delay against the transistors, worst common mode | at most 15 % | 1.259 % | sf_cold | model, 5 corners | extracted blocks | met |
 | `receive_500` | locked, stretch | PRBS7 at 500 Mb/s received with no error (extracted) | at most 0 bits | 0 bits | all 5 alike | prbs500, 5 corners | extracted blocks | met (stretch) |
-| `jitter_rj` | locked, stretch | random jitter, rms, an estimate from .noise | at most 10 ps | 1.169 ps | fs_hot | noise, 5 corners | extracted blocks | met (stretch) |
+| `jitter_rj` | locked, stretch | random jitter, rms, an estimate from .noise | at most 10 ps | 1.168 ps | fs_hot | noise, 5 corners | extracted blocks | met (stretch) |
 | `out_low_unpowered` | own | longest time out is above vdd18/2 while vdd3 is under 1.9 V and vdd18 is up (over 90 % of its value), through both supply orders and a power-down pulse | at most 0 ns | 0 ns | all 5 alike | stress, 5 corners | extracted blocks | met |
 | `core_stress_mix` | own | as core_stress, with vdd3 at 3.0 V and vdd18 at 1.98 V | at most 1.98 V | 2.019 V | ff_hot | stress_mix, ff_hot | extracted blocks | pending |
 | `out_low_unpowered_mix` | own | as out_low_unpowered, with vdd3 at 3.0 V and vdd18 at 1.98 V | at most 0 ns | 0 ns | ff_hot | stress_mix, ff_hot | extracted blocks | met |
 | `pd_current` | own | supply current of both supplies in power-down, iref included | at most 25 uA | 24.12 uA | ff_hot | wake, 5 corners | extracted blocks | met |
 | `receive_cmsweep` | own | short PRBS7 at 300 Mb/s received with no error at static common modes 0.05, 0.3, 0.6, 0.9 to 1.9 in 0.1 V steps, 2.1 and 2.35 V | at most 0 bits | 0 bits | all 20 alike | cmsweep, 5 corners, 4 parts each | extracted blocks | met |
-| `delay_cmsweep` | own | propagation delay, largest edge over the same common modes | at most 2.2 ns | 2.114 ns | fs_hot part=2 | cmsweep, 5 corners, 4 parts each | extracted blocks | met |
+| `delay_cmsweep` | own | propagation delay, largest edge over the same common modes | at most 2.2 ns | 2.036 ns | fs_hot part=2 | cmsweep, 5 corners, 4 parts each | extracted blocks | met |
+| `delay_ss_hot` | own | propagation delay, largest edge over the cmsweep bench's sixteen common modes, at slow devices, 100 C and both supplies at their minimum | at most 2.2 ns | 2.137 ns | ss_cold part=2 temp=100 | cmsweep, ss_cold temp=100, 4 parts | extracted blocks | met |
 | `receive_amplitude` | own | PRBS7, 127 bits at 300 Mb/s, received with no error at ±100, ±200 and ±450 mV, each at the lowest, middle (1.2 V) and highest common mode that keeps both legs within 0 to 2.4 V | at most 0 bits | 0 bits | all 15 alike | amplitude, 5 corners, 3 parts each | extracted blocks | met |
-| `delay_amplitude` | own | propagation delay, largest edge over the same amplitudes and common modes | at most 2.2 ns | 2.086 ns | fs_hot part=1 | amplitude, 5 corners, 3 parts each | extracted blocks | met |
-| `spread_amplitude` | own | at each amplitude, the spread across its three common modes of the mean tPLH, or of the mean tPHL where that is larger | at most 300 ps | 260.9 ps | sf_cold part=3 | amplitude, 5 corners, 3 parts each | extracted blocks | met |
+| `delay_amplitude` | own | propagation delay, largest edge over the same amplitudes and common modes | at most 2.2 ns | 2.013 ns | fs_hot part=1 | amplitude, 5 corners, 3 parts each | extracted blocks | met |
+| `spread_amplitude` | own | at each amplitude, the spread across its three common modes of the mean tPLH, or of the mean tPHL where that is larger | at most 300 ps | 256.4 ps | sf_cold part=3 | amplitude, 5 corners, 3 parts each | extracted blocks | met |
 | `booster_settle` | own | vbpi and vbpd, bias cell with the extracted input stage and detector at 0.05 and 2.35 V common mode: time to stay within 1 % of the line's wake step of its final value, after pd falls and after a 2 ns current pulse that lifts the settled line by about a third of that step | at most 10 ns | 25.49 ns | fs_hot | booster, 5 corners | extracted blocks | pending |
 | `booster_overshoot` | own | the same steps: largest excursion past the final value, in percent of the step (a second-order loop with 60 degrees of phase margin overshoots about 9 %) | at most 10 % | 31.47 % | ff_hot | booster, 5 corners | extracted blocks | pending |
 
@@ -119,7 +120,7 @@ Pending rows, with the reason recorded in the run:
 
 Pending rows, with the reason recorded in the run:
 
-- `bias_wake`: 16.64 ns against 10 ns at fs_hot, 9.49 to 16.64 ns over the five corners, four of them over (bias bench, schematic): the P lines wake through closed booster loops and vbpi settles late (design review D3). The bias cell is rebuilt open-loop next, with its layout
+- `bias_wake`: 16.65 ns against 10 ns at fs_hot, 9.51 to 16.65 ns over the five corners, four of them over (bias bench, schematic): the P lines wake through closed booster loops and vbpi settles late (design review D3). The bias cell is rebuilt open-loop next, with its layout
 
 **indrx130_detect**, SIGNOFF PASS. The detector alone, as its extracted netlist.
 
@@ -127,11 +128,11 @@ Pending rows, with the reason recorded in the run:
 |---|---|---|---|---|---|---|---|---|
 | `detect_settle` | locked | after a 5 ns common-mode ramp between 0.05 and 2.35 V, each way, with +100 mV differential held, the time from the ramp's end until each compensating current stays within a tenth of the full current of its final value, the full current being the larger of the two currents at the ends of the range, at that corner | at most 7 ns | 5.663 ns | fs_hot | detect, 5 corners | extracted | met |
 
-**indrx130_gain**, SIGNOFF PASS. The gain stage and load flop alone, as its extracted netlist.
+**indrx130_gain**, SIGNOFF OPEN. The gain stage and load flop alone, as its extracted netlist.
 
 | Row | Kind | What | Limit | Figure | Worst at | Run | Netlist | Status |
 |---|---|---|---|---|---|---|---|---|
-| `gain_delay` | locked | the gain stage's propagation delay, from the crossing of s1p and s1n to s2 crossing vdd3/2, the largest edge of a PRBS7 (x^7 + x^6 + 1), 127 bits at 300 Mb/s after 16 settling bits | at most 0.9 ns | 0.88 ns | ff_hot | gain, 5 corners | extracted | met |
+| `gain_delay` | locked | the gain stage's propagation delay, from the crossing of s1p and s1n to s2 crossing vdd3/2, the largest edge of a PRBS7 (x^7 + x^6 + 1), 127 bits at 300 Mb/s after 16 settling bits | at most 0.9 ns | 0.7515 ns | ff_hot | gain, 5 corners | extracted | met |
 
 **indrx130_input**, SIGNOFF PASS. The input stage alone, as its extracted netlist.
 
@@ -167,8 +168,8 @@ The layout checks and planted faults of the drawn blocks come from their own con
 |---|---|---|
 | drc indrx130_gain | pass | no violation |
 | lvs indrx130_gain | pass | 17 devices and 6 ports match |
-| pex indrx130_gain | pass | 220.8 fF and 0 resistors of wiring |
-| faults gain_cascode_dummies | pass | caught by spec:gain_delay |
+| pex indrx130_gain | pass | 229.7 fF and 0 resistors of wiring |
+| faults gain_cascode_dummies | pending | no item of spec:gain_delay went from pass to fail; see build/signoff/indrx130_gain/faults/gain_cascode_dummies |
 
 | Check of `indrx130_input` | Status | Result |
 |---|---|---|
@@ -229,25 +230,25 @@ The model bench holds the model against the whole macro on transistors in the sa
 
 | Corner | delay_error_pct | Worst at | Input stage with detector | Gain stage | Shifter | pwd, model | pwd, chain |
 |---|---|---|---|---|---|---|---|
-| tt | 1.12 % | 1.80 V | 482 ps | 647 ps | 612 ps | 17.0 ps | 9.5 ps |
-| ss_cold | 0.52 % | 0.90 V | 395 ps | 588 ps | 686 ps | 22.7 ps | 29.0 ps |
-| ff_hot | 1.55 % | 1.30 V | 559 ps | 722 ps | 580 ps | 50.0 ps | 44.6 ps |
-| fs_hot | 0.43 % | 0.05 V | 563 ps | 683 ps | 778 ps | 81.5 ps | 81.7 ps |
-| sf_cold | 1.74 % | 1.70 V | 374 ps | 603 ps | 622 ps | 66.8 ps | 70.9 ps |
+| tt | 0.80 % | 2.10 V | 485 ps | 562 ps | 604 ps | 31.8 ps | 27.3 ps |
+| ss_cold | 0.73 % | 1.80 V | 398 ps | 511 ps | 680 ps | 18.8 ps | 9.8 ps |
+| ff_hot | 1.12 % | 1.00 V | 562 ps | 629 ps | 574 ps | 67.5 ps | 60.5 ps |
+| fs_hot | 0.61 % | 0.60 V | 565 ps | 598 ps | 772 ps | 88.0 ps | 92.9 ps |
+| sf_cold | 1.26 % | 1.30 V | 377 ps | 519 ps | 613 ps | 44.1 ps | 50.1 ps |
 
 Offset sigma is given at 0.05, 1.2 and 2.35 V, the estimate from each device's gm and the kit's mismatch beside the offset bench's sample sigma where that bench runs. The model's rj is the largest of its five .noise common modes, beside the noise bench's whole macro at 1.2 V. The eye is the model's PRBS15 at the worst of the 16 common modes.
 
 | Corner | Offset sigma, estimate | Offset sigma, offset bench | rj, estimate | rj, noise bench | PRBS15 eye width | Width at 1e-12 | log10 error rate, estimate |
 |---|---|---|---|---|---|---|---|
-| tt | 5.21, 3.63, 3.92 mV | 5.27, 4.21, 3.50 mV (30 samples) | 1.03 ps | 0.96 ps | 3309 ps | 3296 ps | -561509 |
-| ss_cold | 5.38, 3.70, 4.07 mV | not run at this corner | 0.86 ps | 0.83 ps | 3301 ps | 3290 ps | -804048 |
-| ff_hot | 5.09, 3.68, 3.70 mV | not run at this corner | 1.25 ps | 1.17 ps | 3274 ps | 3257 ps | -373951 |
-| fs_hot | 5.13, 3.73, 4.28 mV | not run at this corner | 1.28 ps | 1.17 ps | 3243 ps | 3227 ps | -350138 |
-| sf_cold | 5.46, 3.65, 4.19 mV | not run at this corner | 0.84 ps | 0.81 ps | 3256 ps | 3245 ps | -827488 |
+| tt | 5.17, 3.60, 3.87 mV | 5.24, 4.19, 3.46 mV (30 samples) | 1.03 ps | 0.96 ps | 3295 ps | 3282 ps | -560178 |
+| ss_cold | 5.35, 3.67, 4.03 mV | not run at this corner | 0.91 ps | 0.83 ps | 3310 ps | 3299 ps | -719601 |
+| ff_hot | 5.05, 3.63, 3.66 mV | not run at this corner | 1.24 ps | 1.17 ps | 3258 ps | 3242 ps | -374266 |
+| fs_hot | 5.09, 3.69, 4.22 mV | not run at this corner | 1.28 ps | 1.17 ps | 3237 ps | 3219 ps | -349151 |
+| sf_cold | 5.42, 3.61, 4.14 mV | not run at this corner | 0.93 ps | 0.81 ps | 3283 ps | 3272 ps | -670798 |
 
-The error rate is a dual-Dirac estimate for a sampler at the eye's centre, with every edge at the worst end of its deterministic jitter and Gaussian random jitter of the rj from .noise. At every corner half the eye is at least 1270 rj wide, so the estimate only says that the eye is open by that many rj.
+The error rate is a dual-Dirac estimate for a sampler at the eye's centre, with every edge at the worst end of its deterministic jitter and Gaussian random jitter of the rj from .noise. At every corner half the eye is at least 1268 rj wide, so the estimate only says that the eye is open by that many rj.
 
-The model_delay row allows at most 15 % at every corner and common mode. The run's report gives 1.743 %, and the row is met.
+The model_delay row allows at most 15 % at every corner and common mode. The run's report gives 1.259 %, and the row is met.
 <!-- generated: model, end -->
 
 ## Layout
@@ -262,9 +263,9 @@ The input stage and the detector are drawn in Magic from the kit's device genera
 
 Every row that is not met stands in `signoff/pending` with its reason and its best figure; each row of a part built so far, after three recorded attempts at its cause:
 
-- core_stress and core_stress_mix miss their 1.98 V limit at ff_hot (2.0191 and 2.0186 V in the whole CI run of commit a451a90), and the shifter's own shift_stress by 10 mV (1.9899 V, extracted). The shifter was rebuilt around one static NAND of core devices on buffered; the worst events are now on hold, which the bias cell drives weakly and which the shifter's core gates now load (`doc/failures.md`). The bias cell, with its hold output, is rebuilt next.
-- The same kind of events lift core_vmax past 1.98 V at two of the six crossings of the corners, ss at 3.6 V, 1.98 V and 100 C and tt at 3.0 V with 1.98 V (design review, crossings of the corners; outside CI, `make crossings`).
-- bias_wake, the bias cell's own row: 16.64 ns against 10 ns at fs_hot on the schematic. The cell is not drawn yet, and neither is the whole macro as one layout (top_delay is not run).
-- The whole macro runs the gain stage as its schematic: with its extracted netlist as well the delay is 2.268 ns at fs_hot, over 2.2 ns. The gain stage alone, drawn and extracted, meets its own row (gain_delay 0.880 ns against 0.9 ns).
-- booster_settle (18.04 to 25.63 ns against 10 ns) and booster_overshoot (14.37 to 31.98 % against 10 %). The P lines settle late mainly because the input stage's cascode bias vcas takes about 40 ns to come up at wake, and the boosters overshoot because the master's gates are kicked at wake (`doc/failures.md`). Wake itself, the row that the specification asks for, is met at 6.75 to 10.09 ns.
+- core_stress and core_stress_mix miss their 1.98 V limit at ff_hot (2.0191 and 2.0186 V in the whole CI run of commit a820fd0), and the shifter's own shift_stress by 10 mV (1.9899 V, extracted). The shifter was rebuilt around one static NAND of core devices on buffered; the worst events are now on hold, which the bias cell drives weakly and which the shifter's core gates now load (`doc/failures.md`). The bias cell, with its hold output, is rebuilt next.
+- The same kind of events lift core_vmax past 1.98 V at two of the seven crossings of the corners, ss at 3.6 V, 1.98 V and 100 C and tt at 3.0 V with 1.98 V (design review, crossings of the corners; outside CI, `make crossings`).
+- bias_wake, the bias cell's own row: 16.65 ns against 10 ns at fs_hot on the schematic. The cell is not drawn yet, and neither is the whole macro as one layout (top_delay is not run).
+- The whole macro runs the gain stage as its schematic: with its extracted netlist as well the delay is 2.274 ns at ss, 100 C, 3.0 V and 1.62 V, over 2.2 ns (the own row delay_ss_hot; scratch run, not CI). The gain stage alone, drawn and extracted, meets its own row (gain_delay 0.752 ns against 0.9 ns), and with that margin its planted layout fault (cascode rows with end dummies, 0.788 ns) is no longer caught.
+- booster_settle (18.04 to 25.63 ns against 10 ns) and booster_overshoot (14.37 to 31.98 % against 10 %). The P lines settle late mainly because the input stage's cascode bias vcas takes about 40 ns to come up at wake, and the boosters overshoot because the master's gates are kicked at wake (`doc/failures.md`). Wake itself, the row that the specification asks for, is met at 10.09 ns at every corner.
 - The input stage's delay still grows by 44 to 66 ps from ±100 to ±450 mV at ss_cold in the block deck of the design review (B7, schematic), though the amplitude rows are met.

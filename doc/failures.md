@@ -157,7 +157,13 @@ Each failure met while building indrx130, with its cause and its fix. Figures ar
 - Seen: the drawn gain stage meets gain_delay alone (0.880 ns at ff_hot against 0.9), but its gain bench at tt reads tplh 744 and tphl 811 ps extracted against 619 and 652 ps on the schematic, and with it and the drawn shifter both extracted the whole macro's prbs read 2.268 ns at fs_hot against the delay row's 2.2 ns (2.1107 ns with the gain stage on the schematic).
 - Cause: the capacitance of its fast nodes, about 6 to 17 fF each (dp and dn 16.5 and 17.2 fF, mr 14.3 fF, s2 5.8 fF); with every wiring capacitance removed the bench reads 584 and 619 ps. Removing one node's capacitance at a time saves 8 to 55 ps each (s2, mr, dn, dp and ob the most). Most of it lies inside the device rows, with a gate pad at both ends of every finger, which the block script cannot move.
 - Attempts, each in a scratch copy of `layout/indrx130_gain.tcl`, drc clean, judged on the same bench decks: (1) rows reordered so that each fast net lands only on neighbouring rows, short trunks in four columns beside the rows, 0.14 um fast tracks and gate tracks on the gate pads: 744 and 817 ps at tt, gain_delay 0.888 ns at ff_hot; (2) as 1 with s2, ob and mr nearest the rows: 741 and 817 ps, 0.888 ns; (3) as 2 with the cascodes back in rows of their own: 740 and 814 ps, 0.882 ns. None was kept. The next step is a row with one gate pad a finger in the shared drawing helpers, for every block.
-- Status: the gain stage stays drawn and signed off alone, and the whole macro runs it as its schematic (pending row indrx130_gain_in_macro).
+- Status: the gain stage stays drawn and met alone, and the whole macro runs it as its schematic (pending row indrx130_gain_in_macro). With the 240 uA tail of the next note, the drawn gain stage in the macro meets the delay rows at the five corners but not at ss and 100 C.
+
+### Delay over 2.2 ns at ss and 100 C, a case that no corner ran
+- Seen: the locked corners pair slow devices only with -40 C. At ss, 100 C, vdd3 3.0 V and vdd18 1.62 V the cmsweep bench read tpd_max 2.214 ns at 1.0 V common mode (mean tPLH 2.210 ns) against the delay row's 2.2 ns, with the input stage, detector and shifter extracted and the gain stage on the schematic, and 2.379 ns with the drawn gain stage extracted as well (`signoff sim signoff/indrx130.toml cmsweep --corner ss_cold --at temp=100`). Errors stayed at 0.
+- Cause: every bias current is set by iref and stays fixed, so each device loses gm as it heats, and every block is slower at ss and 100 C than at fs_hot, the slowest locked corner: at 1.0 V the input stage took 639 against 613 ps, the gain stage 736 against 708 ps, the shifter and out about 830 against 780 ps. The crossover of the N and P pairs adds about 35 ps at 1.0 V.
+- Fix (the first attempt, kept): the gain stage's tail from 18 to 24 unit fingers, 180 to 240 uA, with its output currents in proportion. The same bench reads 2.137 ns, and 2.274 ns with the drawn gain stage extracted (pending row indrx130_gain_in_macro). Scratch variants of the bench, for the sensitivity and not kept: output mirrors at gain 2 with the 180 uA tail 2.182 ns; with 240 uA 2.110 ns, and a 300 uA tail 2.101 ns, each of these two gaining 27 to 36 ps for 60 uA or more of extra tail or output current.
+- Cost: supply current at tt 1.989 against 1.886 mA, pwd at tt 22.2 against 5.3 ps and at fs_hot, the worst, 86.6 against 69.2 ps (the whole CI run of commit a820fd0). The drawn gain stage alone now reads gain_delay 0.752 ns at ff_hot against 0.880 ns, so its planted fault (0.788 ns) is no longer caught and is a listed miss. The own row delay_ss_hot now holds this case in CI.
 
 ## Benches
 
@@ -199,6 +205,11 @@ Each failure met while building indrx130, with its cause and its fix. Figures ar
 - Seen: `make plots` on the whole CI run of commit a451a90 stopped at the bias cell's configuration, first on a report item `bias_wake/schematic` that it did not know, then on an empty list of extracted cells.
 - Cause: for a cell with no layout, signoff reports the row twice, as `bias_wake` and as `bias_wake/schematic`, and the table heading named the extracted cells without a case for none.
 - Fix: the reader takes `NAME/schematic` as the row NAME's own item (a name with no row still fails, with or without the suffix; tests in both forms), and the heading says when no cell of a configuration is drawn. The same cause had failed the CI run before it: `signoff/pending` named `bias_wake` only, so the schematic item made the bias configuration FAIL; its row is now `bias_wake*`.
+
+### Crossings report read one part of cmsweep
+- Seen: the crossings report gave cmsweep tpd_max 2.119 ns for ss at 100 C, 3.0 V and 1.62 V, where `signoff sim signoff/indrx130.toml cmsweep --corner ss_cold --at temp=100` gave 2.137 ns.
+- Cause: the report took the last matching line over the post.log files of the bench's four parts, so every cmsweep figure of the crossings was that of part 4 alone (1.8 to 2.35 V common mode).
+- Fix: `benches/review/crossings.sh` takes the largest figure over the parts, and a part that printed none leaves the case with no figure, which fails it. The crossings table of the design review was read again this way.
 
 ### A renewed fault patch lost its second file
 - Seen: the whole CI run of commit ec75362 failed at the detector's configuration: its planted fault was not caught, since the extracted detector no longer matched its schematic (xnad and xcompp at L = 2 um in the layout, 0.5 um in the schematic).
