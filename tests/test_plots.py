@@ -7,9 +7,8 @@ import pytest
 
 from indrx130 import prbs
 from indrx130.runfolder import (
-    RunError, bench_cells, current_by_common_mode, delay_by_amplitude, delay_by_common_mode, fold_eye, layout_checks,
-    run_text,
-    load_config, read_command_log, read_figures, read_model, read_values, replace_generated, row_records,
+    RunError, bench_cells, current_by_common_mode, delay_by_amplitude, delay_by_common_mode, fold_eye, run_text,
+    layout_checks, load_config, read_command_log, read_figures, read_model, read_values, replace_generated, row_records,
     rows_markdown, sample_figures, status_text)
 from tests import synth
 
@@ -499,7 +498,7 @@ def test_run_text_of_a_bench_in_parts():
 
 def test_layout_checks_read_a_listed_fault_as_pending():
     def check(*items):
-        return {"items": [dict(item) for item in items]}
+        return {"items": list(items)}
     report = {"name": "block", "checks": {
         "drc": check({"name": "block", "status": "pass", "text": "no violation"}),
         "lvs": check({"name": "block", "status": "pass", "text": "6 devices match"}),
