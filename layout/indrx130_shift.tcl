@@ -152,8 +152,10 @@ set n18 [enclose nfet_g5v0d10v5 [line nfet_g5v0d10v5 $yn 1 [expr {$xr + 1.3}] {
     {1.2 3 {shifted vdd18} {up} {- b}}
     {1.5 1 {vss shifted} {hold} {s b}}}]]
 
-# vdd18 core: Xnandtie, the NAND (Xnandnd joined to Xnandnr), the output and run inverters
-set x [expr {[lindex $n18 2] + 1.3 + $bar + 0.05}]
+# vdd18 core: Xnandtie, the NAND (Xnandnd joined to Xnandnr), the output and run inverters; the
+# ring 0.7 um from the thick N ring, so that its tap is 0.195 um clear of that ring's thick-oxide
+# mark (0.18 um asked, diff/tap.23)
+set x [expr {[lindex $n18 2] + 1.4 + $bar + 0.05}]
 set nc [enclose nfet_01v8 [line nfet_01v8 $yn 1 $x {
     {0 0.42 {nandmid vss} {hold} {b s}}
     {0.6 1 {vss nandmid} {shifted} {s j}}

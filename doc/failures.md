@@ -153,6 +153,11 @@ Each failure met while building indrx130, with its cause and its fix. Figures ar
 - Met on the way: lvs found a ring joined to vss only through the substrate (the links sat off the rings) and a net split where a route's range was fixed by numbers instead of by its contacts; the sign-off's drc found thick-oxide marker spacing (hvi.2a, 0.66 um) between the bleed rows that Magic's own rules passed (row pitch now 1.6 um); and a metal-2 short between two stubs 0.19 um apart that no drc rule flagged was found by lvs.
 - Also: the extraction made a port of every label inside the cell, so the benches could not probe inner nets by name without making them ports. `layout/extract.tcl` now makes ports only of the schematic's port names.
 
+### Level shifter layout: a core tap too near the thick-oxide mark
+- Seen: the kit's rule diff/tap.23 (diffusion or tap outside the thick-oxide mark at least 0.18 um from it) failed once in the shifter: the core N ring's tap stood 0.095 um from the mark round the vdd18 thick N ring, at (27.72, -1.21) um. signoff's drc passed it, since neither Magic's full rules nor the KLayout deck that it runs checks that rule.
+- Cause: the two rings were placed 0.6 um apart on their centre lines, from the tap-to-tap spacing alone; the mark stands 0.275 um past the thick ring's tap.
+- Fix: the core rings start 0.1 um further right, so the tap stands 0.195 um from the mark. Checked with the kit's older KLayout deck (`sky130A.lydrc`) with its front-end section turned on, in a copy outside the project: no diff/tap.23 in any of the four drawn blocks. The extracted shifter's wiring is 89.08 against 89.05 fF.
+
 ### Gain stage layout: 125 to 160 ps slower than its schematic, and the macro's delay over 2.2 ns
 - Seen: the drawn gain stage meets gain_delay alone (0.880 ns at ff_hot against 0.9), but its gain bench at tt reads tplh 744 and tphl 811 ps extracted against 619 and 652 ps on the schematic, and with it and the drawn shifter both extracted the whole macro's prbs read 2.268 ns at fs_hot against the delay row's 2.2 ns (2.1107 ns with the gain stage on the schematic).
 - Cause: the capacitance of its fast nodes, about 6 to 17 fF each (dp and dn 16.5 and 17.2 fF, mr 14.3 fF, s2 5.8 fF); with every wiring capacitance removed the bench reads 584 and 619 ps. Removing one node's capacitance at a time saves 8 to 55 ps each (s2, mr, dn, dp and ob the most). Most of it lies inside the device rows, with a gate pad at both ends of every finger, which the block script cannot move.
