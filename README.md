@@ -23,7 +23,7 @@ Pins: `inp`, `inn` (each leg 0 to 2.4 V; out is high when inp > inn), `out` (vdd
 
 ## Results
 
-Every figure below is from the whole CI run of commit a820fd0, `make test` (`.ci/run` on a clean clone, empty HOME). Its `signoff run signoff/indrx130.toml` simulates the input stage, the detector and the level shifter as their extracted netlists (drawn in Magic, capacitance only, parallel fingers merged) and the bias cell and the gain stage as schematics; "extracted" in the Netlist column means that. The block rows come from `signoff run` of `signoff/indrx130_input.toml`, `indrx130_detect.toml`, `indrx130_gain.toml` and `indrx130_shift.toml` in the same run, each on its extracted block alone, and of `indrx130_bias.toml` on its schematic. Corners are those of the locked limits: tt (3.3 V, 1.8 V, 27 C), ss_cold (3.0 V, 1.62 V, -40 C), ff_hot (3.6 V, 1.98 V, 100 C), fs_hot (slow NMOS, fast PMOS, 3.0 V, 1.62 V, 100 C) and sf_cold (fast NMOS, slow PMOS, 3.0 V, 1.62 V, -40 C). "Worst" is the worst corner's figure and where it was found; every corner's figures are in the datasheet's generated tables (`doc/datasheet.md`). The run took 18.8 minutes of wall time and 102 CPU minutes on 8 cores, with two design-review runs (`make crossings` and two `make review` decks) sharing the machine for its first half.
+Every figure below is from the whole CI run of commit 2e0ab9f, `make test` (`.ci/run` on a clean clone, empty HOME). Its `signoff run signoff/indrx130.toml` simulates the input stage, the detector and the level shifter as their extracted netlists (drawn in Magic, capacitance only, parallel fingers merged) and the bias cell and the gain stage as schematics; "extracted" in the Netlist column means that. The block rows come from `signoff run` of `signoff/indrx130_input.toml`, `indrx130_detect.toml`, `indrx130_gain.toml` and `indrx130_shift.toml` in the same run, each on its extracted block alone, and of `indrx130_bias.toml` on its schematic. Corners are those of the locked limits: tt (3.3 V, 1.8 V, 27 C), ss_cold (3.0 V, 1.62 V, -40 C), ff_hot (3.6 V, 1.98 V, 100 C), fs_hot (slow NMOS, fast PMOS, 3.0 V, 1.62 V, 100 C) and sf_cold (fast NMOS, slow PMOS, 3.0 V, 1.62 V, -40 C). "Worst" is the worst corner's figure and where it was found; every corner's figures are in the datasheet's generated tables (`doc/datasheet.md`). The run took 42.1 minutes of wall time and 253 CPU minutes on 8 cores, with nothing else on the machine but four KLayout runs of about half a minute each at its start. This machine ran slower than before: the prbs bench at tt alone took 158 s of CPU on this tree and 162 s on the tree of commit a5f206c, against 75 s in the design review's memory table.
 
 | Row | Limit | Worst figure | Netlist | Run | Status |
 |---|---|---|---|---|---|
@@ -66,6 +66,8 @@ Every figure below is from the whole CI run of commit a820fd0, `make test` (`.ci
 | planted fault: the gain stage's cascodes drawn with end dummies | caught | not caught: gain_delay 0.788 ns at worst, 35 to 37 ps over the clean block | extracted block | gain, 5 corners | pending (listed miss) |
 | planted fault: the detector's compensating currents crossed in the top cell | caught | caught by model_delay, 14.70 to 18.99 % at the five corners, over 15 % at three | extracted | model, 5 corners | met |
 
+The drc row is signoff's: Magic's full rules and the kit's KLayout deck. Neither checks the kit's rule diff/tap.23 (diffusion or tap outside the thick-oxide mark at least 0.18 um from it). The four drawn blocks of commit 2e0ab9f were run through the kit's older KLayout deck (`sky130A.lydrc`) with its front-end section turned on, by hand and outside CI: no diff/tap.23 (`doc/failures.md`).
+
 The own rows close gaps that the locked rows leave: a dead zone between the N and P pairs' ranges would pass every locked row, so `cmsweep` receives data at static common modes in 0.1 V steps from 0.9 to 1.9 V and coarser steps elsewhere; `delay_ss_hot` holds the delay at slow devices and 100 C with both supplies at their minimum, slower than every locked corner; `amplitude` checks that more overdrive never breaks or much slows an edge; `pd_current`, `out_low_unpowered` and the `_mix` rows check that power-down works and that out stays low without vdd3; `booster_settle` and `booster_overshoot` check that the wake boosters on the P bias lines, which are local feedback loops, settle and stay damped.
 
 The Python model `indrx130.model` gives delay, pulse-width distortion, offset and jitter against common mode, amplitude and corner. The model bench (`python3 -m indrx130.characterise`, a command bench) characterises the blocks on their own fixtures at each corner, builds the model, and holds its delay to a run of the whole macro at the same sixteen common modes in the same ngspice start; a wiring slip in the top cell, which no block fixture can see, is the planted fault of that row. The datasheet, `doc/datasheet.md`, gives the pins, the operating conditions, every row with its figure, worst corner and run, the model's agreement and the main curves.
@@ -84,7 +86,7 @@ Every unmet figure is listed in `signoff/pending` with its reason and best figur
 
 - ngspice (45 here), one thread a run.
 - The SKY130 kit (sky130A) under `$PDK_ROOT`: the g5v0d10v5 and 1.8 V device models, Magic's technology file and device generators, and the `sky130_fd_sc_hd__dfxtp_1` cell as the load.
-- Magic (8.3 here), which draws the two layouts from short scripts and extracts them; KLayout's Python module, only for the PNG pictures.
+- Magic (8.3 here), which draws the four layouts from short scripts and extracts them; KLayout's Python module, only for the PNG pictures.
 - `signoff`, the sign-off command that the project needs and does not contain (`signoff help`). Its last line is the verdict, and only SIGNOFF PASS is signed off; SIGNOFF OPEN means that all that failed is listed in `signoff/pending`.
 - Python 3 with NumPy and pytest, for the package `indrx130` (PRBS stimulus, figures from `wrdata` output, the model and its bench); matplotlib, only for `make plots`.
 

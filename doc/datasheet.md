@@ -66,7 +66,7 @@ Resistors and capacitors are at their high values at ss_cold, fs_hot and sf_cold
 ## Results
 
 <!-- generated: run, begin (python3 doc/plots.py RUN --run NAME, or make plots) -->
-Every figure, table and plot below is from the whole CI run of commit a820fd0: `indrx130` SIGNOFF OPEN, `indrx130_bias` SIGNOFF OPEN, `indrx130_detect` SIGNOFF PASS, `indrx130_gain` SIGNOFF OPEN, `indrx130_input` SIGNOFF PASS, `indrx130_shift` SIGNOFF OPEN.
+Every figure, table and plot below is from the whole CI run of commit 2e0ab9f: `indrx130` SIGNOFF OPEN, `indrx130_bias` SIGNOFF OPEN, `indrx130_detect` SIGNOFF PASS, `indrx130_gain` SIGNOFF OPEN, `indrx130_input` SIGNOFF PASS, `indrx130_shift` SIGNOFF OPEN.
 <!-- generated: run, end -->
 
 The tables of this section are generated from the run's `report.json` and `spec/values.csv` by `make plots RUN=<sign-off folder> RUN_NAME="<run>"` (`python3 doc/plots.py`), which rewrites only the text between the `generated` markers and needs matplotlib. Each row is one row of a configuration in `signoff/`. A locked row comes unchanged from a locked limits file (`signoff/*.limits.toml`), which holds the specification's limits for the whole macro and the plan's budget for each drawn block. An own row is one that the project adds to close a gap that the locked rows leave. "Worst at" is where the worst figure was found. A row that fails is pending when it stands in `signoff/pending` with its reason, and missed when it does not. A stretch row is printed and gates nothing.
@@ -80,7 +80,7 @@ The tables of this section are generated from the run's `report.json` and `spec/
 | `receive` | locked | PRBS7, 127 bits at 300 Mb/s, ±100 mV, common modes 0.05, 1.2 and 2.35 V, received with no error (extracted core) | at most 0 bits | 0 bits | all 5 alike | prbs, 5 corners | extracted blocks | met |
 | `delay` | locked | propagation delay, largest edge at any common mode (extracted) | at most 2.2 ns | 2.013 ns | fs_hot | prbs, 5 corners | extracted blocks | met |
 | `delay_spread` | locked | spread across the three common modes of the mean tPLH, or of the mean tPHL where that is larger (extracted) | at most 300 ps | 225.2 ps | fs_hot | prbs, 5 corners | extracted blocks | met |
-| `pwd` | locked | pulse-width distortion, \|mean tPLH - mean tPHL\|, worst common mode (extracted) | at most 250 ps | 86.59 ps | fs_hot | prbs, 5 corners | extracted blocks | met |
+| `pwd` | locked | pulse-width distortion, \|mean tPLH - mean tPHL\|, worst common mode (extracted) | at most 250 ps | 86.61 ps | fs_hot | prbs, 5 corners | extracted blocks | met |
 | `pwd_mismatch` | locked | pulse-width distortion with mismatch, every sample, typical corner | at most 250 ps | 166.6 ps | tt sample 5 | edges, 10 samples at tt | extracted blocks | met |
 | `offset_cm005` | locked | input offset sigma at 0.05 V common mode, no trim | at most 8 mV | 5.238 mV | tt, sigma of 30 samples | offset, 30 samples at tt | extracted blocks | met |
 | `offset_cm120` | locked | input offset sigma at 1.2 V common mode, no trim | at most 8 mV | 4.186 mV | tt, sigma of 30 samples | offset, 30 samples at tt | extracted blocks | met |
@@ -89,7 +89,7 @@ The tables of this section are generated from the run's `report.json` and `spec/
 | `cm_step` | locked | bit errors at 300 Mb/s through common-mode ramps between 0.05 and 2.35 V in 5 ns, counting every bit that starts 10 ns or more after a ramp | at most 0 bits | 0 bits | all 5 alike | cmstep, 5 corners | extracted blocks | met |
 | `wake` | locked | from power-down released to the first bit after which 127 bits in a row are received correctly, with a 1 at least every other bit for the first 120 ns | at most 100 ns | 10.09 ns | fs_hot | wake, 5 corners | extracted blocks | met |
 | `core_stress` | locked | largest voltage held for 100 ps or longer across any two terminals, body included, of any 1.8 V core device of the macro, or between out and either core rail, over power-up, data and power-down | at most 1.98 V | 2.019 V | ff_hot | stress, 5 corners | extracted blocks | pending |
-| `model_delay` | locked | model delay against the transistors, worst common mode | at most 15 % | 1.259 % | sf_cold | model, 5 corners | extracted blocks | met |
+| `model_delay` | locked | model delay against the transistors, worst common mode | at most 15 % | 1.258 % | sf_cold | model, 5 corners | extracted blocks | met |
 | `receive_500` | locked, stretch | PRBS7 at 500 Mb/s received with no error (extracted) | at most 0 bits | 0 bits | all 5 alike | prbs500, 5 corners | extracted blocks | met (stretch) |
 | `jitter_rj` | locked, stretch | random jitter, rms, an estimate from .noise | at most 10 ps | 1.168 ps | fs_hot | noise, 5 corners | extracted blocks | met (stretch) |
 | `out_low_unpowered` | own | longest time out is above vdd18/2 while vdd3 is under 1.9 V and vdd18 is up (over 90 % of its value), through both supply orders and a power-down pulse | at most 0 ns | 0 ns | all 5 alike | stress, 5 corners | extracted blocks | met |
@@ -183,7 +183,7 @@ The layout checks and planted faults of the drawn blocks come from their own con
 |---|---|---|
 | drc indrx130_shift | pass | no violation |
 | lvs indrx130_shift | pass | 27 devices and 7 ports match |
-| pex indrx130_shift | pass | 89.05 fF and 0 resistors of wiring |
+| pex indrx130_shift | pass | 89.08 fF and 0 resistors of wiring |
 | faults shift_tie_gate_on_run | pass | caught by lvs:indrx130_shift |
 <!-- generated: checks, end -->
 
@@ -230,9 +230,9 @@ The model bench holds the model against the whole macro on transistors in the sa
 
 | Corner | delay_error_pct | Worst at | Input stage with detector | Gain stage | Shifter | pwd, model | pwd, chain |
 |---|---|---|---|---|---|---|---|
-| tt | 0.80 % | 2.10 V | 485 ps | 562 ps | 604 ps | 31.8 ps | 27.3 ps |
+| tt | 0.80 % | 2.10 V | 485 ps | 562 ps | 604 ps | 31.8 ps | 27.4 ps |
 | ss_cold | 0.73 % | 1.80 V | 398 ps | 511 ps | 680 ps | 18.8 ps | 9.8 ps |
-| ff_hot | 1.12 % | 1.00 V | 562 ps | 629 ps | 574 ps | 67.5 ps | 60.5 ps |
+| ff_hot | 1.07 % | 1.70 V | 562 ps | 629 ps | 574 ps | 65.1 ps | 60.5 ps |
 | fs_hot | 0.61 % | 0.60 V | 565 ps | 598 ps | 772 ps | 88.0 ps | 92.9 ps |
 | sf_cold | 1.26 % | 1.30 V | 377 ps | 519 ps | 613 ps | 44.1 ps | 50.1 ps |
 
@@ -241,14 +241,14 @@ Offset sigma is given at 0.05, 1.2 and 2.35 V, the estimate from each device's g
 | Corner | Offset sigma, estimate | Offset sigma, offset bench | rj, estimate | rj, noise bench | PRBS15 eye width | Width at 1e-12 | log10 error rate, estimate |
 |---|---|---|---|---|---|---|---|
 | tt | 5.17, 3.60, 3.87 mV | 5.24, 4.19, 3.46 mV (30 samples) | 1.03 ps | 0.96 ps | 3295 ps | 3282 ps | -560178 |
-| ss_cold | 5.35, 3.67, 4.03 mV | not run at this corner | 0.91 ps | 0.83 ps | 3310 ps | 3299 ps | -719601 |
-| ff_hot | 5.05, 3.63, 3.66 mV | not run at this corner | 1.24 ps | 1.17 ps | 3258 ps | 3242 ps | -374266 |
-| fs_hot | 5.09, 3.69, 4.22 mV | not run at this corner | 1.28 ps | 1.17 ps | 3237 ps | 3219 ps | -349151 |
-| sf_cold | 5.42, 3.61, 4.14 mV | not run at this corner | 0.93 ps | 0.81 ps | 3283 ps | 3272 ps | -670798 |
+| ss_cold | 5.35, 3.67, 4.03 mV | not run at this corner | 0.91 ps | 0.83 ps | 3310 ps | 3299 ps | -719604 |
+| ff_hot | 5.05, 3.63, 3.66 mV | not run at this corner | 1.24 ps | 1.17 ps | 3261 ps | 3245 ps | -374266 |
+| fs_hot | 5.09, 3.69, 4.22 mV | not run at this corner | 1.28 ps | 1.17 ps | 3237 ps | 3219 ps | -349148 |
+| sf_cold | 5.42, 3.61, 4.14 mV | not run at this corner | 0.93 ps | 0.81 ps | 3283 ps | 3272 ps | -670804 |
 
 The error rate is a dual-Dirac estimate for a sampler at the eye's centre, with every edge at the worst end of its deterministic jitter and Gaussian random jitter of the rj from .noise. At every corner half the eye is at least 1268 rj wide, so the estimate only says that the eye is open by that many rj.
 
-The model_delay row allows at most 15 % at every corner and common mode. The run's report gives 1.259 %, and the row is met.
+The model_delay row allows at most 15 % at every corner and common mode. The run's report gives 1.258 %, and the row is met.
 <!-- generated: model, end -->
 
 ## Layout
@@ -263,7 +263,7 @@ The input stage and the detector are drawn in Magic from the kit's device genera
 
 Every row that is not met stands in `signoff/pending` with its reason and its best figure; each row of a part built so far, after three recorded attempts at its cause:
 
-- core_stress and core_stress_mix miss their 1.98 V limit at ff_hot (2.0191 and 2.0186 V in the whole CI run of commit a820fd0), and the shifter's own shift_stress by 10 mV (1.9899 V, extracted). The shifter was rebuilt around one static NAND of core devices on buffered; the worst events are now on hold, which the bias cell drives weakly and which the shifter's core gates now load (`doc/failures.md`). The bias cell, with its hold output, is rebuilt next.
+- core_stress and core_stress_mix miss their 1.98 V limit at ff_hot (2.0191 and 2.0186 V in the whole CI run of commit 2e0ab9f), and the shifter's own shift_stress by 10 mV (1.9899 V, extracted). The shifter was rebuilt around one static NAND of core devices on buffered; the worst events are now on hold, which the bias cell drives weakly and which the shifter's core gates now load (`doc/failures.md`). The bias cell, with its hold output, is rebuilt next.
 - The same kind of events lift core_vmax past 1.98 V at two of the seven crossings of the corners, ss at 3.6 V, 1.98 V and 100 C and tt at 3.0 V with 1.98 V (design review, crossings of the corners; outside CI, `make crossings`).
 - bias_wake, the bias cell's own row: 16.65 ns against 10 ns at fs_hot on the schematic. The cell is not drawn yet, and neither is the whole macro as one layout (top_delay is not run).
 - The whole macro runs the gain stage as its schematic: with its extracted netlist as well the delay is 2.274 ns at ss, 100 C, 3.0 V and 1.62 V, over 2.2 ns (the own row delay_ss_hot; scratch run, not CI). The gain stage alone, drawn and extracted, meets its own row (gain_delay 0.752 ns against 0.9 ns), and with that margin its planted layout fault (cascode rows with end dummies, 0.788 ns) is no longer caught.

@@ -156,7 +156,7 @@ Each failure met while building indrx130, with its cause and its fix. Figures ar
 ### Level shifter layout: a core tap too near the thick-oxide mark
 - Seen: the kit's rule diff/tap.23 (diffusion or tap outside the thick-oxide mark at least 0.18 um from it) failed once in the shifter: the core N ring's tap stood 0.095 um from the mark round the vdd18 thick N ring, at (27.72, -1.21) um. signoff's drc passed it, since neither Magic's full rules nor the KLayout deck that it runs checks that rule.
 - Cause: the two rings were placed 0.6 um apart on their centre lines, from the tap-to-tap spacing alone; the mark stands 0.275 um past the thick ring's tap.
-- Fix: the core rings start 0.1 um further right, so the tap stands 0.195 um from the mark. Checked with the kit's older KLayout deck (`sky130A.lydrc`) with its front-end section turned on, in a copy outside the project: no diff/tap.23 in any of the four drawn blocks. The extracted shifter's wiring is 89.08 against 89.05 fF.
+- Fix: the core rings start 0.1 um further right, so the tap stands 0.195 um from the mark. Checked with the kit's older KLayout deck (`sky130A.lydrc`) with its front-end section turned on, in a copy outside the project, on the layouts of commit 2e0ab9f: no diff/tap.23 in any of the four drawn blocks. That deck also lists hvpoly.14 at gate pads, poly on field past the mark, which the kit's rule ((poly and diff) cannot straddle the mark) allows (a flat check of poly over diffusion found none straddling), and licon.12 on the whole diffusion of the kit's multi-finger device cells (that deck flags any gated diffusion over 5.7 um across; the kit's generator contacts every strip). The extracted shifter's wiring is 89.08 against 89.05 fF.
 
 ### Gain stage layout: 125 to 160 ps slower than its schematic, and the macro's delay over 2.2 ns
 - Seen: the drawn gain stage meets gain_delay alone (0.880 ns at ff_hot against 0.9), but its gain bench at tt reads tplh 744 and tphl 811 ps extracted against 619 and 652 ps on the schematic, and with it and the drawn shifter both extracted the whole macro's prbs read 2.268 ns at fs_hot against the delay row's 2.2 ns (2.1107 ns with the gain stage on the schematic).
