@@ -373,6 +373,16 @@ drawn and extracted in its own configuration.
      - Peak resident memory and CPU time of every bench at tt (``make memory``, table below):
        every bench under 1 GB. The CI run, eight benches at once on 8 cores, was green in 12.3
        minutes of wall time and 80 CPU minutes.
+   * - D7
+     - The shifter's core N ring had its tap 0.095 um from the thick-oxide mark round the vdd18
+       thick N ring, against the kit's 0.18 um (diff/tap.23); signoff's drc does not check that
+       rule.
+     - major
+     - The core rings placed 0.1 um further out (``layout/indrx130_shift.tcl``,
+       ``doc/failures.md``).
+     - The kit's older KLayout deck with its front-end section on, by hand outside CI, on the
+       four drawn blocks of commit 2e0ab9f: no diff/tap.23. signoff's drc, lvs and pex of the
+       shifter pass in the CI run of that commit (wiring 89.08 fF); no CI check covers the rule.
 
 Crossings of the corners
 ------------------------
